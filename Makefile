@@ -1,0 +1,49 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL := rtl/tuner_search.sv rtl/tuner_phase.sv rtl/tuner_logic.sv
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice
+
+.PHONY: all setup logic burst unit test signoff clean
+
+all: logic
+
+setup:
+	bash scripts/setup.sh
+
+logic: $(LOGIC)
+
+build/logic:
+	mkdir -p $@
+
+build/logic/tuner_search.vvp: rtl/tuner_search_cosim.sv rtl/tuner_search.sv | build/logic
+	iverilog -g2012 -o $@ $^
+
+build/logic/%.json: $(RTL) scripts/synth.tcl | build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/$*.synth.log -c scripts/synth.tcl -- $* $@ build/logic/$*.v
+
+build/logic/tuner_phase.spice: build/logic/tuner_phase.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< --top tuner_phase --cells $(CELL_SPICE) --out $@
+
+build/logic/tuner_logic_cells.spice: build/logic/tuner_logic.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< --top tuner_logic --cells $(CELL_SPICE) --out $@
+
+# One tuning burst at the typical corner, 0, 5 and 10 pF
+burst: logic
+	signoff sim signoff/gistank_tuner.toml tune --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+* power logic: the search logic as the kit's transistor cells, driven as in a burst
+* The front end is left out to keep the run short. Its inputs load the logic
+* with estimated wire and gate capacitance, the power-on reset follows the
+* bias cell's timing at tt, and the comparator keeps every other bit.
+.include $ROOT/build/logic/tuner_logic_cells.spice
+
+vsup vdd_s 0 PWL(0 0 5u {vdd})
+rsup vdd_s vdd 1
+vmeter_logic vdd vdd_logic 0
+vclk clk_s 0 PULSE(0 {vdd} 1u 2n 2n 998n 2u)
+rclk clk_s clk 100
+vpd pd_s 0 PWL(0 {vdd} {release} {vdd} {release+2n} 0)
+rpd pd_s pd 100
+vpor por_s 0 PWL(0 0 12u 0 12.002u {vdd})
+rpor por_s por_n 1k
+vres res_s 0 PULSE(0 {vdd} 1.05u 2n 2n 3.996u 8u)
+rres res_s result 1k
+
+xlogic clk pd por_n result c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd_logic 0 tuner_logic
+
+* loads: wire and the front end's input gates (estimated)
+cl_c5 c5 0 15f
+cl_c4 c4 0 15f
+cl_c3 c3 0 15f
+cl_c2 c2 0 15f
+cl_c1 c1 0 15f
+cl_c0 c0 0 15f
+cl_en en 0 20f
+cl_s_a s_a 0 20f
+cl_s_b s_b 0 20f
+cl_cmp cmp_clk 0 30f
+cl_rst rst 0 30f
+cl_hold rect_hold 0 15f
+cl_done done 0 50f

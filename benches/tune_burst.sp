@@ -1,0 +1,26 @@
+* tune burst: the macro from PD release to DONE, then its tuned swing
+.include $ROOT/benches/field.spice
+.include $ROOT/benches/tuner_logic_cosim.spice
+.include $ROOT/build/logic/tuner_phase.spice
+.include $ROOT/circuits/tuner_front.spice
+.include $ROOT/circuits/gistank_tuner.spice
+.model tuner_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tuner_search.vvp"]
+
+.param release=20u
+.param vrect_start=3
+
+* supply ramp, clock and power-down
+vsup vdd_s 0 PWL(0 0 5u {vdd})
+rsup vdd_s vdd 1
+vclk clk_s 0 PULSE(0 {vdd} {clock_delay} 2n 2n {clock_period/2-2n} {clock_period})
+rclk clk_s clk 100
+vpd pd_s 0 PWL(0 {vdd} {release} {vdd} {release+2n} 0)
+rpd pd_s pd 100
+
+xfield la lb field coffset={coffset}
+xdut la lb vrect vdd 0 pd clk c5 c4 c3 c2 c1 c0 done gistank_tuner
+cload vrect 0 200p
+iload vrect 0 10u
+cpin_done done 0 50f
+
+.ic v(vrect)={vrect_start}

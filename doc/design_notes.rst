@@ -1,0 +1,150 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and the fix
+we made. Figures are from schematic runs at the corner named.
+
+Bank and rectifier
+------------------
+
+Gate bounce above the driver supply
+   The on-state switch gates rode about 0.4 V above the driver supply on the
+   tank's common mode, forward-biased the driver PMOS drain junction and
+   pumped 1.6 uA into VRECT. A 50 kOhm resistor in series with each gate lets
+   the gate follow the common mode without rectifying it.
+
+Selector charge pumping in the rectifier
+   With the VRECT leg of the VSEL selector gated by VINT, every VINT crest
+   passed charge through the hold capacitor into VRECT: 5.8 uA while held,
+   and 21 mV of droop instead of 50 mV. The VRECT leg is now
+   diode-connected, which brings the hold leakage to 4 to 7 nA.
+
+False DNL from wire-load estimates
+   Wire loads scaled non-linearly with bit weight gave a DNL of 0.115 LSB.
+   They are now 4 fF per unit. The remaining 0.09 LSB comes from the bias
+   resistors' capacitance to substrate, which is equal on every bit and so
+   weighs more on the small ones. We left it.
+
+VRECT at 0.74 of the swing
+   In the cross-coupled rectifier the PMOS whose gate sits on the clamped
+   node stays on for its whole half-cycle and also conducts back from VINT.
+   VRECT settles near 0.74 of the differential peak (2.95 V at 4 V) for any
+   size from 1/2 to 4/20. The specification loads VRECT at 3 V, so we kept
+   the topology. At 2.9 V the switch nodes dip to -0.34 V (tt) and -0.39 V
+   (ff). A replica bias one threshold below VINT on both PMOS gates gives
+   3.5 V, at 4.3 uA of standing drain; it changes the plan's topology and
+   is not taken.
+
+Detector and bias
+-----------------
+
+Phase-dependent held value (DR2)
+   With a pull-down of 10 nA or less, P never reaches a steady state within
+   the 1 us acquisition. The subthreshold follower keeps creeping up by
+   about n UT T / t, 3 to 4 mV a carrier period at the sampling edge, and
+   its gate-source capacitance adds feedthrough. The held value therefore
+   carries a sawtooth of about 4 mV, and the 0.12-period phase shift between
+   the A and B samples straddles its step in about 12% of phases. A larger
+   pull-down (150 to 400 nA) with an RC filter before the switches reached
+   0.74 mV at 0.7 uA, and a wider follower 1.1 mV. Meeting 0.5 mV needs
+   about 5 us of acquisition or a feedback peak detector, which is a change
+   of plan. Still open.
+
+Soft divider bias remembers earlier codes
+   When the swing changes, the divider's charge flows into the VBDIV
+   decoupling capacitor and drains through the bias cell's output resistance
+   (estimated 90 kOhm) with a time constant of 1.5 to 2.5 us, which shifts A
+   against B by an estimated 2 to 3 mV for each volt of swing change. The
+   dummy divider on LB returns to VSS and the divider unit is 0.25 pF to
+   keep this small. This is an estimate; no swing-step bench was run.
+
+Broken model bins at ss
+   sky130_fd_pr__pfet_01v8 and nfet_01v8 at W=0.42, L=20 stop ngspice at ss
+   ("Pclm is not positive"), and so does the kit cell
+   sky130_fd_sc_hd__dlygate4sd3_1, whose hvt PMOS is W=0.42, L=0.5. The
+   reset timer and detector pull-down use W=0.5 and W=1 devices, and the
+   logic's delay chain uses clkdlybuf4s50.
+
+Leakage at ff
+   One L=0.15 PMOS in the power-on reset buffer leaked 37 nA at ff, 85 C,
+   1.98 V. Every device that is off at rest is now L=0.5 or longer, and the
+   bias cell draws 0.04 to 0.33 nA in power-down.
+
+Slow VBDIV settling
+   A diode fed by 400 nA took 9.8 us to charge the detector's 8 pF. A
+   follower on a replica diode settles in 3.2 to 4.0 us.
+
+Power-on reset glitch after a supply collapse
+   The timing node starts near -0.46 V after VDD collapses, so at VDD near
+   0.9 V the Schmitt trigger saw neither level and POR_N rose for a moment.
+   Two small MIM capacitors now hold the chain in reset at low VDD.
+
+Comparator headroom
+   A standard-threshold PMOS pair needs about 0.94 V source-to-gate for
+   10 nA at ss, 0 C, so it cannot work at 1.1 V common mode on 1.62 V. The
+   low-threshold pair of 80 um2 fixes most of it, but the decision still
+   takes over 50 ns above about 1.0 V common mode at ss. The detector keeps
+   CA and CB at 0.36 to 0.46 V, well inside that.
+
+Logic and benches
+-----------------
+
+Delay cells far faster than their names
+   The kit's delay cells give 0.1 to 0.4 ns each in ngspice with the kit's
+   models (clkdlybuf4s50: 0.29 ns at ff, 0.63 ns at ss). The first phase
+   chain gave 0.5 ns of non-overlap at ff. The sample switches are now
+   blanked for eight clkdlybuf4s50 after each rising edge, which gives
+   2.3 ns at ff.
+
+d_cosim lists vectors MSB first
+   The first cosimulation wired CLK to the comparator input. d_cosim maps the
+   first node of a vector to its most significant bit, so the cosimulation
+   wrapper orders its ports to match the deck.
+
+Every clock edge counted twice
+   The first bursts in ngspice warmed up for five cycles instead of ten and
+   ended after six search cycles. The adc_bridge in front of d_cosim had a
+   band between in_low and in_high, so each edge passed through an unknown
+   state, and Verilog counts both 0 to X and X to 1 as rising edges. The
+   bridge now has a single threshold at half the supply.
+
+d_cosim cannot restart
+   A second transient in the same ngspice process, after reset or not,
+   re-creates the d_cosim instance, which then finds no Icarus ports and
+   warns; the sign-off tool voids such a run. Every deck with the RTL logic
+   runs one transient, and the benches that need more runs are command
+   benches that start ngspice once for each.
+
+Bank lower bits dead at low VRECT (second review, case 1)
+   A burst that starts at code 32 with 0 pF added lets VRECT fall to about
+   1.6 V before the search. The drivers and node bias then ran from a VSUP
+   of about 1.3 V, the 5 V level shifters could not flip, and codes 31, 15,
+   7, 3 and 1 all gave the swing of code 0; the search ended at code 1. The
+   bank now has a VDD doubler clocked by the detector reset during bursts,
+   and VSUP is the higher of VRECT and the doubler's output through a
+   comparator-driven selector.
+
+Bias resistors not multiplied
+   The bank shares one node pair a bit in the schematic, and its node bias
+   resistors carried m=2^k. ngspice ignores m and mult on the kit's poly
+   resistor subcircuit, so bit 5's nodes saw 1 MOhm against 25 pF and took
+   25 us to settle. Each bit's resistor is now the parallel value, drawn
+   shorter. The DNL at tt went from 0.087 to 0.041 LSB.
+
+Slow switch-node bias
+   The node bias TAP came from a 45 nA diode chain. The currents the switch
+   nodes rectify moved it by several hundred mV over tens of us, so the
+   bank's capacitance and Q depended on its history: the same front end at
+   the same code gave a 5% different swing after a burst than from a cold
+   start. The chain now runs at 0.6 uA.
+
+Stepped sweep reads the wrong swing
+   A front end stepped from code 0 to 63 on one transient, 1 us a code,
+   peaked at 2.2 V with VRECT near 1 V at 5 pF, against 3.65 V at the same
+   code from a charged VRECT. Through the detuned codes VRECT drains at
+   50 mV/us and the tank then cannot recharge 200 pF within a dwell; after
+   each fall in swing the rectifier stops conducting and the tank shows its
+   unloaded swing, which is about 4% higher. A 3 us dwell would have cost
+   26 CPU minutes a run and still be wrong. The tune bench now holds each
+   code of a window around the final code in a run of its own, starting
+   with VRECT where the tuned burst left it.

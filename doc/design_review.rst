@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second reading of it found
+three more cases. This table keeps every finding with the fix taken and the
+test or run that covers it. Status gives the figure of the run named; runs are
+schematic runs of the first cut (see the README for how each was made).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - The 200 pF reservoir makes each sample depend on the code before it;
+       at 10 pF a sagging VRECT turned a decision and the search ended 5 LSB
+       off.
+     - high
+     - RECT_HOLD opens the rectifier's output switch while P acquires, so
+       both samples see the unloaded tank; the last final code stays applied
+       through the warm-up.
+     - tune rows at 10 pF; a burst that starts the search with VRECT low
+     - STATUS_DR1
+   * - DR2
+     - The peak node droops or creeps between carrier crests, and C_B is
+       isolated 0.12 carrier period later in phase than C_A, so B reads high
+       in some phases.
+     - high
+     - Follower pull-down of at most 10 nA while acquiring; P reset with its
+       sample capacitor connected.
+     - detector deck at four carrier phases of the sampling edge, held-value
+       difference under 0.5 mV
+     - STATUS_DR2
+   * - DR3
+     - The divider passes no DC, so the gain from tank crest to follower gate
+       is 0.17, not 0.25, and the offset budget at the detector input is
+       10 mV, not 15 mV.
+     - high
+     - Offset budgeted at 10 mV at 3 sigma at the detector input, design
+       target 6 mV; the offset bench steps the source at the tank.
+     - offset_detector and offset_tank rows; divider gain printed by the
+       offset bench
+     - STATUS_DR3
+   * - DR4
+     - Switch nodes biased towards VRECT put 6.5 V on the 5 V oxide; nodes
+       biased at 0 V forward-bias their junctions every cycle.
+     - high
+     - Both switch nodes biased near a third of the driver supply in both
+       states; gates swing 0 to that supply.
+     - bank deck prints the worst oxide voltage and the lowest switch-node
+       voltage with a 4 V tank
+     - STATUS_DR4
+   * - DR5
+     - With no reset CODE is unknown; PD mid-burst leaves a trial code; PD
+       reached the analog blocks only through the synchroniser.
+     - high
+     - Power-on reset loads 100000 into the final-code register; PD acts
+       asynchronously on the analog enables and DONE and restores the last
+       final code.
+     - logic_reset row; logic bench cases for PD mid-burst and CLK stopped;
+       startup bench with a VDD ramp
+     - STATUS_DR5
+   * - DR6
+     - A follower conducting into the reset switch adds about 5 uA to the
+       burst average.
+     - medium
+     - The follower's drain opens during reset.
+     - active_current row
+     - STATUS_DR6
+   * - DR7
+     - The active-current row read a figure of a bench whose logic draws no
+       supply current.
+     - high
+     - The row reads power.active_current_ua, from a burst with the logic as
+       the kit's transistor cells.
+     - active_current row
+     - STATUS_DR7
+   * - DR8
+     - Two front ends with transistor logic over a whole burst cost far more
+       than the 30-minute aim.
+     - medium
+     - Transistor logic only in power and sleep; each long deck timed on a
+       short slice and its CPU time recorded.
+     - CPU time per bench in the README; CI wall time
+     - STATUS_DR8
+   * - R2-1
+     - Bank drivers powered from VRECT lock a detuned tank: the gates lose
+       drive, the bank opens and VRECT stays near zero, so no search can
+       leave the state.
+     - high
+     - Drivers and switch-node bias on the higher of VRECT and a VDD charge
+       pump clocked by the detector reset during bursts.
+     - bank deck at VRECT 1.5 V (codes 31 and 32); tune bursts that start at
+       code 32 with VRECT falling to 1.6 V
+     - STATUS_R21
+   * - R2-2
+     - The RECT_HOLD switch's driver sat on the rectifier's internal node,
+       which falls to about 1 V twice a cycle, so the switch conducted from
+       VRECT back into the tank while held.
+     - high
+     - The switch's gate driver and n-well sit on the higher of VRECT and
+       the internal node.
+     - rect_hold_leak row (rectifier deck, RECT_HOLD toggling at 500 kHz)
+     - STATUS_R22
+   * - R2-3
+     - The twelfth edge strobes bit 0 and also writes the final code and
+       switches the comparator off, so the register takes bit 1's result.
+     - high
+     - The final write and DONE happen on the falling edge after the twelfth
+       rising edge, when the comparator has settled for 1 us.
+     - search test in Icarus (peaks between codes, every final code exact);
+       logic bench to check bit 0 exactly
+     - STATUS_R23

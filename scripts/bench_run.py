@@ -1,0 +1,54 @@
+"""Shared pieces of our command benches: composing a deck on the corner's
+header and cells, running ngspice, and reading its "name = value" lines."""
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def require(figures, names, what):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise BenchError(f"{what} gave no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def deck_text(body, header, netlist, params, control="", includes=()):
+    lines = [f"* {body.stem} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
+             f".include {header}", f".include {netlist}",
+             ".options method=gear"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines += [f".include {ROOT / include}" for include in includes]
+    text = body.read_text().replace("$ROOT", str(ROOT))
+    if control:
+        text = text.rstrip() + "\n" + control
+    return "\n".join(lines) + "\n" + text
+
+
+def run_ngspice(text, folder, name):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*(Error|Fatal)", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed: {(errors or ['exit ' + str(result.returncode)])[0]}")
+    return parse_figures(output)

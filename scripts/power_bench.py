@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Power bench: the supply current over a tuning burst, PD release to DONE,
+or with "sleep" in power-down with CLK running.
+
+The kit's transistor cells of the logic with the front end take over 45
+minutes a burst in ngspice, with the field on or off, so we run each case
+twice at once: the whole macro with the logic as RTL in d_cosim, for the
+front end's current, and the logic alone as transistor cells, driven and
+loaded as in the macro, for the logic's. The row reads their sum.
+"""
+import os
+import pathlib
+import sys
+import threading
+
+from bench_run import ROOT, BenchError, deck_text, require, run_ngspice
+
+BURST = ROOT / "benches" / "power_burst.sp"
+LOGIC = ROOT / "benches" / "power_logic.sp"
+RELEASE = 20e-6
+STOP = 82e-6
+# Power-down: two whole clock periods after the power-on reset at every corner
+SLEEP_FROM = 16e-6
+SLEEP_TO = 20e-6
+
+
+def control(vdd):
+    return "\n".join([
+        ".control", "set num_threads=1", "save done vmeter_front#branch vmeter_logic#branch",
+        f"tran 2n {STOP:.6g} 0 2n",
+        f"meas tran t_done when v(done)={vdd / 2:.6g} rise=1",
+        f"meas tran i_front avg vmeter_front#branch from={RELEASE:.6g} to=$&t_done",
+        f"meas tran i_logic avg vmeter_logic#branch from={RELEASE:.6g} to=$&t_done",
+        ".endc", ".end", ""])
+
+
+def sleep_control():
+    return "\n".join([
+        ".control", "set num_threads=1", "save vmeter_front#branch vmeter_logic#branch",
+        f"tran 2n {SLEEP_TO:.6g} 0 2n",
+        f"meas tran i_front avg vmeter_front#branch from={SLEEP_FROM:.6g} to={SLEEP_TO:.6g}",
+        f"meas tran i_logic avg vmeter_logic#branch from={SLEEP_FROM:.6g} to={SLEEP_TO:.6g}",
+        "let t_done = 0", "echo \"t_done = 0\"",
+        ".endc", ".end", ""])
+
+
+def active_current(front, logic):
+    """Sum of the two levels' mean currents, in uA, from source branch currents."""
+    total = front + logic
+    if front <= 0 or logic <= 0:
+        raise BenchError(f"a level draws no current: front {front} A, logic {logic} A")
+    return 1e6 * total
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"power_bench: {error} in the environment", file=sys.stderr)
+        return 2
+    sleep = sys.argv[1:] == ["sleep"]
+    # In power-down PD is never released
+    release = 1 if sleep else RELEASE
+    ending = sleep_control() if sleep else control(vdd)
+    decks = {
+        "front": deck_text(BURST, header, netlist, {"release": release}, ending,
+                           ["benches/tuner_logic_cosim.spice", "build/logic/tuner_phase.spice"]),
+        "logic": deck_text(LOGIC, header, netlist, {"release": release}, ending),
+    }
+    results, errors = {}, []
+
+    def run(name):
+        try:
+            results[name] = run_ngspice(decks[name], folder, name)
+        except (OSError, BenchError) as error:
+            errors.append(str(error))
+
+    threads = [threading.Thread(target=run, args=(name,)) for name in decks]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    try:
+        if errors:
+            raise BenchError("; ".join(errors))
+        (front, t_front), (logic, t_logic) = (
+            require(results["front"], ["i_front", "t_done"], "the front-end run"),
+            require(results["logic"], ["i_logic", "t_done"], "the logic run"))
+        if abs(t_front - t_logic) > 0.5e-6:
+            raise BenchError(f"DONE at {t_front} s with the field and {t_logic} s without")
+        total = active_current(front, logic)
+    except BenchError as error:
+        print(f"power_bench: {error}", file=sys.stderr)
+        return 1
+    print(f"front_current_ua = {1e6 * front:.6g}")
+    print(f"logic_current_ua = {1e6 * logic:.6g}")
+    if sleep:
+        print(f"powerdown_current_ua = {total:.6g}")
+    else:
+        print(f"burst_us = {1e6 * (t_front - RELEASE):.6g}")
+        print(f"active_current_ua = {total:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

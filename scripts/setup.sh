@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Installs what the build and the tests use on a fresh machine of the chip kind.
+set -euo pipefail
+
+missing=""
+for package in make python3 python3-pip; do
+  dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+  apt-get update
+  apt-get install -y --no-install-recommends $missing
+fi
+
+python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
+
+# Tools of the machine image, which no registry serves; a missing one fails here
+for tool in signoff ngspice iverilog vvp yosys; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }

@@ -1,0 +1,21 @@
+#!/usr/bin/env python3
+# Stand-in for ngspice in the bench runners' tests: answers a deck with the
+# lines that FAKE_NGSPICE names for its title's first word.
+import json
+import os
+import re
+import sys
+
+deck = open(sys.argv[-1]).read()
+answers = json.loads(os.environ["FAKE_NGSPICE"])
+title = deck.splitlines()[0].split()[1]
+reply = answers.get(title)
+if reply is None:
+    sys.exit(1)
+if isinstance(reply, dict):
+    # window decks: a swing for each code the deck holds
+    for code in re.findall(r"alterparam code=(\d+)", deck):
+        if code in reply:
+            print(f"swing_{code}            =  {reply[code]} at=  1.19e-05")
+else:
+    print(reply)

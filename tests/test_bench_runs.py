@@ -1,0 +1,86 @@
+import json
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+BURST = "\n".join([
+    "t_search            =  4.600340e-05",
+    "t_done              =  7.000333e-05",
+    "vrect_search        =  1.61e+00",
+    "tuned_swing         =  3.80e+00 at=  7.97e-05",
+] + [f"level_c{bit}             =  {level}" for bit, level in enumerate([0, 0, 0, 1.8, 0, 1.8])]
+  + [f"state_{index}             =  1.0" for index in range(17)])
+
+
+def run_bench(tmp_path, script, answers, args=(), vdd="1.8"):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    (binary / "ngspice").symlink_to(ROOT / "tests/cases/fake_ngspice.py")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    env = dict(os.environ, PATH=f"{binary}:{os.environ['PATH']}", FAKE_NGSPICE=json.dumps(answers),
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_COFFSET="5p", SIGNOFF_VDD=vdd, SIGNOFF_CORNER="tt")
+    return subprocess.run([sys.executable, ROOT / "scripts" / script, *args],
+                          capture_output=True, text=True, env=env)
+
+
+def figures(output):
+    pairs = [line.split(" = ") for line in output.splitlines() if " = " in line]
+    return {name: float(value) for name, value in pairs}
+
+
+def test_tune_bench_end_to_end(tmp_path):
+    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46)}
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
+    assert result.returncode == 0, result.stderr
+    out = figures(result.stdout)
+    assert out["final_code"] == 40
+    assert out["done_cycles"] == 12
+    assert out["best_code"] == 42
+    assert out["code_error_lsb"] == 2
+    assert abs(out["swing_error_pct"] - 100 * (1 - 3.80 / 3.85)) < 1e-3
+
+
+def test_tune_bench_fails_on_a_missing_swing(tmp_path):
+    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46) if code != 40}
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
+    assert result.returncode == 1
+    assert "swing_40" in result.stderr
+
+
+def test_tune_bench_fails_on_a_garbled_burst(tmp_path):
+    garbled = BURST.replace("t_done              =  7.000333e-05", "t_done = nan")
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": garbled, "tune_window": {}})
+    assert result.returncode == 1
+
+
+def test_tune_bench_fails_when_ngspice_fails(tmp_path):
+    result = run_bench(tmp_path, "tune_bench.py", {})
+    assert result.returncode == 1
+
+
+def test_power_bench_sums_both_runs(tmp_path):
+    reply = "t_done = 7.0e-05\ni_front = 3.1e-06\ni_logic = 0.4e-06"
+    result = run_bench(tmp_path, "power_bench.py", {"power_burst": reply, "power_logic": reply})
+    assert result.returncode == 0, result.stderr
+    out = figures(result.stdout)
+    assert abs(out["active_current_ua"] - 3.5) < 1e-6
+    assert abs(out["burst_us"] - 50) < 1e-6
+
+
+def test_power_bench_sleep_reads_powerdown(tmp_path):
+    reply = "t_done = 0\ni_front = 0.2e-06\ni_logic = 0.3e-06"
+    result = run_bench(tmp_path, "power_bench.py", {"power_burst": reply, "power_logic": reply}, ["sleep"])
+    assert result.returncode == 0, result.stderr
+    assert abs(figures(result.stdout)["powerdown_current_ua"] - 0.5) < 1e-6
+
+
+def test_power_bench_fails_without_a_current(tmp_path):
+    partial = "t_done = 7.0e-05\ni_front = 3.1e-06"
+    result = run_bench(tmp_path, "power_bench.py", {"power_burst": partial, "power_logic": partial})
+    assert result.returncode == 1
+    assert "i_logic" in result.stderr
