@@ -146,5 +146,29 @@ Stepped sweep reads the wrong swing
    each fall in swing the rectifier stops conducting and the tank shows its
    unloaded swing, which is about 4% higher. A 3 us dwell would have cost
    26 CPU minutes a run and still be wrong. The tune bench now holds each
-   code of a window around the final code in a run of its own, starting
-   with VRECT where the tuned burst left it.
+   code of a window of 11 around the final code in a run of its own, started
+   from the burst's values of VRECT and the bank's slow nodes.
+
+Two front ends on one transient
+   The burst and a reference front end on one transient ran past 20 minutes
+   a run at tt. The tune bench is now a command bench that runs the burst
+   (one front end, RTL logic) and then the window (the reference front end
+   alone), which takes about 12 minutes a run.
+
+Transistor logic beside the tank
+   The logic as the kit's transistor cells next to the front end did not
+   finish a burst in 45 minutes, with the field on or off. The power and
+   sleep benches now run the macro with the RTL logic for the front end's
+   current, and at the same time the logic alone as transistor cells,
+   driven as in a burst and loaded with the front end's estimated input
+   capacitance, for the logic's current. The rows read the sum.
+
+Reference front end disagrees with the tuned macro (open)
+   At tt with 0 pF the burst ends at code 48 with a tuned swing of 3.82 V.
+   The reference front end held at code 48, started from the burst's values
+   of VRECT and the bank's slow nodes, settles at 3.66 V and peaks at code
+   45 (3.79 V), as if it carried about 1 pF more. The same shift shows at 5
+   and 10 pF (two and one codes). Per-unit bias resistors, a stiffer TAP
+   and starting from the burst's node values did not remove it, and a run
+   of 40 us shows the reference settled. We have not found the cause. The
+   code error and swing error rows read the reference as it is.

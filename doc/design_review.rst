@@ -25,7 +25,7 @@ schematic runs of the first cut (see the README for how each was made).
        both samples see the unloaded tank; the last final code stays applied
        through the warm-up.
      - tune rows at 10 pF; a burst that starts the search with VRECT low
-     - STATUS_DR1
+     - Fixed at tt and ss. The 10 pF bursts start the search with VRECT at 1.81 V (tt) and 0.93 V (ss), below the 2.0 V of the case, and end 1 and 0 LSB from the reference. At ff the bursts collapse (open, see code_error).
    * - DR2
      - The peak node droops or creeps between carrier crests, and C_B is
        isolated 0.12 carrier period later in phase than C_A, so B reads high
@@ -35,7 +35,7 @@ schematic runs of the first cut (see the README for how each was made).
        sample capacitor connected.
      - detector deck at four carrier phases of the sampling edge, held-value
        difference under 0.5 mV
-     - STATUS_DR2
+     - Open. CA minus CB at four phases: -0.73, -4.06, -0.74, +0.85 mV (detector deck, tt); the creep of a subthreshold follower within 1 us of acquisition sets it (design notes).
    * - DR3
      - The divider passes no DC, so the gain from tank crest to follower gate
        is 0.17, not 0.25, and the offset budget at the detector input is
@@ -45,7 +45,7 @@ schematic runs of the first cut (see the README for how each was made).
        target 6 mV; the offset bench steps the source at the tank.
      - offset_detector and offset_tank rows; divider gain printed by the
        offset bench
-     - STATUS_DR3
+     - Met: offset_detector -8.8 mV and offset_tank -54.1 mV at 3 sigma over 30 samples (tt); divider gain 0.163.
    * - DR4
      - Switch nodes biased towards VRECT put 6.5 V on the 5 V oxide; nodes
        biased at 0 V forward-bias their junctions every cycle.
@@ -54,7 +54,7 @@ schematic runs of the first cut (see the README for how each was made).
        states; gates swing 0 to that supply.
      - bank deck prints the worst oxide voltage and the lowest switch-node
        voltage with a 4 V tank
-     - STATUS_DR4
+     - Met at VRECT 3.9 V: oxide 3.81 V, lowest node -0.02 V (bank deck, tt). Open at VRECT 1.5 V, where the nodes reach -0.53 to -0.71 V.
    * - DR5
      - With no reset CODE is unknown; PD mid-burst leaves a trial code; PD
        reached the analog blocks only through the synchroniser.
@@ -64,14 +64,14 @@ schematic runs of the first cut (see the README for how each was made).
        final code.
      - logic_reset row; logic bench cases for PD mid-burst and CLK stopped;
        startup bench with a VDD ramp
-     - STATUS_DR5
+     - Fixed in the logic; the startup bench ramps VDD and the bursts start from the reset code 32. The reset test and logic bench are not built yet.
    * - DR6
      - A follower conducting into the reset switch adds about 5 uA to the
        burst average.
      - medium
      - The follower's drain opens during reset.
      - active_current row
-     - STATUS_DR6
+     - Fixed in the detector; see active_current in the README.
    * - DR7
      - The active-current row read a figure of a bench whose logic draws no
        supply current.
@@ -79,7 +79,7 @@ schematic runs of the first cut (see the README for how each was made).
      - The row reads power.active_current_ua, from a burst with the logic as
        the kit's transistor cells.
      - active_current row
-     - STATUS_DR7
+     - Fixed: the row reads the power bench, whose logic current comes from the kit's transistor cells.
    * - DR8
      - Two front ends with transistor logic over a whole burst cost far more
        than the 30-minute aim.
@@ -87,7 +87,7 @@ schematic runs of the first cut (see the README for how each was made).
      - Transistor logic only in power and sleep; each long deck timed on a
        short slice and its CPU time recorded.
      - CPU time per bench in the README; CI wall time
-     - STATUS_DR8
+     - Open against the aim: the whole run took 40 min of wall time and 197 CPU minutes on 8 cores, against 30 minutes.
    * - R2-1
      - Bank drivers powered from VRECT lock a detuned tank: the gates lose
        drive, the bank opens and VRECT stays near zero, so no search can
@@ -97,7 +97,7 @@ schematic runs of the first cut (see the README for how each was made).
        pump clocked by the detector reset during bursts.
      - bank deck at VRECT 1.5 V (codes 31 and 32); tune bursts that start at
        code 32 with VRECT falling to 1.6 V
-     - STATUS_R21
+     - Fixed for the gate drive: with VRECT at 1.5 V codes 31 and 32 give 15.8 and 16.2 pF (bank deck, tt), and the 0 pF bursts start the search with VRECT at 1.75 V (tt) and land at 48. The case itself (VRECT at 0 V after a search at 10 pF) was not run. At ff the bursts still collapse.
    * - R2-2
      - The RECT_HOLD switch's driver sat on the rectifier's internal node,
        which falls to about 1 V twice a cycle, so the switch conducted from
@@ -106,7 +106,7 @@ schematic runs of the first cut (see the README for how each was made).
      - The switch's gate driver and n-well sit on the higher of VRECT and
        the internal node.
      - rect_hold_leak row (rectifier deck, RECT_HOLD toggling at 500 kHz)
-     - STATUS_R22
+     - Fixed: 0.0032 to 0.0066 uA while held (rectifier deck, tt, ss, ff).
    * - R2-3
      - The twelfth edge strobes bit 0 and also writes the final code and
        switches the comparator off, so the register takes bit 1's result.
@@ -115,4 +115,4 @@ schematic runs of the first cut (see the README for how each was made).
        rising edge, when the comparator has settled for 1 us.
      - search test in Icarus (peaks between codes, every final code exact);
        logic bench to check bit 0 exactly
-     - STATUS_R23
+     - Fixed: in Icarus every one of 72 peaks between 8.0 and 57.7 lands on the nearest code, bit 0 included (search test). The logic bench is not built yet.

@@ -25,6 +25,8 @@ def test_control_measures_from_release_to_done():
     text = power_bench.control(1.8)
     assert "when v(done)=0.9 rise=1" in text
     assert "from=2e-05 to=$&t_done" in text
+    assert "vmeter_logic" not in text
+    assert "vmeter_logic#branch" in power_bench.control(1.8, "logic")
 
 
 def test_deck_takes_the_corner_files_first(tmp_path):
