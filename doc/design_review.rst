@@ -71,7 +71,7 @@ schematic runs of the first cut (see the README for how each was made).
      - medium
      - The follower's drain opens during reset.
      - active_current row
-     - Fixed in the detector; see active_current in the README.
+     - Fixed in the detector: the burst draws 4.29 uA at tt, of which the front end 3.81 uA (power bench, CI run).
    * - DR7
      - The active-current row read a figure of a bench whose logic draws no
        supply current.
@@ -79,7 +79,7 @@ schematic runs of the first cut (see the README for how each was made).
      - The row reads power.active_current_ua, from a burst with the logic as
        the kit's transistor cells.
      - active_current row
-     - Fixed: the row reads the power bench, whose logic current comes from the kit's transistor cells.
+     - Fixed: the row reads the power bench, whose logic current (0.48 uA at tt) comes from the kit's transistor cells in a run of their own.
    * - DR8
      - Two front ends with transistor logic over a whole burst cost far more
        than the 30-minute aim.
@@ -87,7 +87,7 @@ schematic runs of the first cut (see the README for how each was made).
      - Transistor logic only in power and sleep; each long deck timed on a
        short slice and its CPU time recorded.
      - CPU time per bench in the README; CI wall time
-     - Open against the aim: the whole run took 40 min of wall time and 197 CPU minutes on 8 cores, against 30 minutes.
+     - Met for now: the clean-clone CI run took 27 minutes of wall time on 8 cores (197 CPU minutes in an earlier whole run), against the 30-minute aim. A tune run costs 12 to 14 minutes, against the 6 budgeted.
    * - R2-1
      - Bank drivers powered from VRECT lock a detuned tank: the gates lose
        drive, the bank opens and VRECT stays near zero, so no search can
