@@ -172,3 +172,13 @@ Reference front end disagrees with the tuned macro (open)
    and starting from the burst's node values did not remove it, and a run
    of 40 us shows the reference settled. We have not found the cause. The
    code error and swing error rows read the reference as it is.
+
+Every decision lost at ff (open)
+   At ff every burst ends at code 0 or 1. A rerun of the 5 pF burst with the
+   detector and comparator probed shows the first decision already wrong:
+   CA (code 32) holds 0.337 V and CB (code 31) 0.321 V, yet RESULT stays low,
+   and it stays low at every later strobe, so every bit is cleared and the
+   tank detunes until VRECT collapses. The comparator's own deck decided
+   correctly at ff with a 0.75 V common mode; at ff the detector holds CA
+   and CB near 0.33 V. We have not traced it further.
+

@@ -56,7 +56,9 @@ items with its reason.
 The search itself works at tt and ss: the bursts land at codes 48, 34, 20
 (tt) and 40, 28, 16 (ss) for 0, 5 and 10 pF, close to the best codes the
 bank's centring predicts. Two faults stand behind the misses. At ff every
-burst collapses: VRECT falls below 1.2 V and the search ends at code 0 or 1.
+burst collapses: the comparator returns 0 at every strobe although CA
+exceeds CB at the first decision, so the search ends at code 0 or 1 and VRECT
+falls below 1.2 V.
 At tt the reference front end that the tune bench holds at each code reads
 about 1 pF more than the tuned macro at the same code, so its best code lies
 one to three codes below the macro's. The field amplitude was set for a
