@@ -178,7 +178,9 @@ Every decision lost at ff (open)
    detector and comparator probed shows the first decision already wrong:
    CA (code 32) holds 0.337 V and CB (code 31) 0.321 V, yet RESULT stays low,
    and it stays low at every later strobe, so every bit is cleared and the
-   tank detunes until VRECT collapses. The comparator's own deck decided
-   correctly at ff with a 0.75 V common mode; at ff the detector holds CA
-   and CB near 0.33 V. We have not traced it further.
+   tank detunes until VRECT collapses. The comparator's own deck decides
+   correctly at ff with a 0.33 V common mode too (offset -0.03 mV, 5.3 ns,
+   but 264 mV of common-mode and 13 mV of differential kickback), so the
+   fault lies in how the macro strobes or loads it. We have not traced it
+   further.
 
