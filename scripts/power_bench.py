@@ -28,22 +28,17 @@ SLEEP_TO = 20e-6
 STEP = {"front": "2n {stop} 0 2n", "logic": "10n {stop}"}
 
 
-def control(vdd, run="front"):
-    return "\n".join([
-        ".control", "set num_threads=1", f"save done vmeter_{run}#branch",
-        "tran " + STEP[run].format(stop=f"{STOP:.6g}"),
-        f"meas tran t_done when v(done)={vdd / 2:.6g} rise=1",
-        f"meas tran i_{run} avg vmeter_{run}#branch from={RELEASE:.6g} to=$&t_done",
-        ".endc", ".end", ""])
-
-
-def sleep_control(run="front"):
-    return "\n".join([
-        ".control", "set num_threads=1", f"save vmeter_{run}#branch",
-        "tran " + STEP[run].format(stop=f"{SLEEP_TO:.6g}"),
-        f"meas tran i_{run} avg vmeter_{run}#branch from={SLEEP_FROM:.6g} to={SLEEP_TO:.6g}",
-        "echo \"t_done = 0\"",
-        ".endc", ".end", ""])
+def control(vdd, run="front", sleep=False):
+    if sleep:
+        stop, start, end = SLEEP_TO, f"{SLEEP_FROM:.6g}", f"{SLEEP_TO:.6g}"
+    else:
+        stop, start, end = STOP, f"{RELEASE:.6g}", "$&t_done"
+    lines = [".control", "set num_threads=1", f"save done vmeter_{run}#branch",
+             "tran " + STEP[run].format(stop=f"{stop:.6g}")]
+    if not sleep:
+        lines.append(f"meas tran t_done when v(done)={vdd / 2:.6g} rise=1")
+    lines += [f"meas tran i_{run} avg vmeter_{run}#branch from={start} to={end}", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def active_current(front, logic):
@@ -66,7 +61,7 @@ def main():
     sleep = sys.argv[1:] == ["sleep"]
     # In power-down PD is never released
     release = 1 if sleep else RELEASE
-    ending = {run: sleep_control(run) if sleep else control(vdd, run) for run in STEP}
+    ending = {run: control(vdd, run, sleep) for run in STEP}
     decks = {
         "front": deck_text(BURST, header, netlist, {"release": release}, ending["front"],
                            ["benches/tuner_logic_cosim.spice", "build/logic/tuner_phase.spice"]),
@@ -88,9 +83,10 @@ def main():
     try:
         if errors:
             raise BenchError("; ".join(errors))
-        (front, t_front), (logic, t_logic) = (
-            require(results["front"], ["i_front", "t_done"], "the front-end run"),
-            require(results["logic"], ["i_logic", "t_done"], "the logic run"))
+        # In power-down there is no DONE; the window is fixed
+        wanted = [] if sleep else ["t_done"]
+        front, *t_front = require(results["front"], ["i_front"] + wanted, "the front-end run")
+        logic, *t_logic = require(results["logic"], ["i_logic"] + wanted, "the logic run")
         total = active_current(front, logic)
     except BenchError as error:
         print(f"power_bench: {error}", file=sys.stderr)
@@ -100,9 +96,9 @@ def main():
     if sleep:
         print(f"powerdown_current_ua = {total:.6g}")
     else:
-        # Each run is averaged over its own burst; the two can differ by a cycle
-        print(f"burst_us = {1e6 * (t_front - RELEASE):.6g}")
-        print(f"logic_burst_us = {1e6 * (t_logic - RELEASE):.6g}")
+        # Each run is averaged over its own burst, which need not be equal
+        print(f"burst_us = {1e6 * (t_front[0] - RELEASE):.6g}")
+        print(f"logic_burst_us = {1e6 * (t_logic[0] - RELEASE):.6g}")
         print(f"active_current_ua = {total:.6g}")
     return 0
 

@@ -73,7 +73,7 @@ def test_power_bench_sums_both_runs(tmp_path):
 
 
 def test_power_bench_sleep_reads_powerdown(tmp_path):
-    reply = "t_done = 0\ni_front = 0.2e-06\ni_logic = 0.3e-06"
+    reply = "i_front = 0.2e-06\ni_logic = 0.3e-06"
     result = run_bench(tmp_path, "power_bench.py", {"power_burst": reply, "power_logic": reply}, ["sleep"])
     assert result.returncode == 0, result.stderr
     assert abs(figures(result.stdout)["powerdown_current_ua"] - 0.5) < 1e-6
