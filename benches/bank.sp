@@ -40,7 +40,8 @@ VLB lb lb_tran dc 0 ac 0.5 180
 BLA la_tran 0 V = time <= 0 ? (v(vpeak) - 2*vclamp)/3.14159265 : (v(vpeak) - vclamp)*max(sin(2*pi*freq*time), 0) - vclamp*max(-sin(2*pi*freq*time), 0)
 BLB lb_tran 0 V = time <= 0 ? (v(vpeak) - 2*vclamp)/3.14159265 : (v(vpeak) - vclamp)*max(-sin(2*pi*freq*time), 0) - vclamp*max(sin(2*pi*freq*time), 0)
 
-XDUT la lb vrect vdd 0 c0 c1 c2 c3 c4 c5 pump cap_bank
+* EN high throughout: the bank as in a burst, its release switch open
+XDUT la lb vrect vdd 0 c0 c1 c2 c3 c4 c5 pump vdd cap_bank
 
 .control
 set num_threads=1

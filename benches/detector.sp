@@ -42,7 +42,7 @@ xdut la lb vbn vbdiv rst s_a s_b ca cb vdd_det 0 peak_detector
 
 * comparator as the load, held in reset
 vck cmp_clk 0 0
-xcmp ca cb cmp_clk result vdd 0 comparator
+xcmp ca cb cmp_clk result ready vdd 0 comparator
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * The amplitude gives a 4.0 V tuned differential peak at tt with no offset.
 * The 50 ohm loop is series-resonant at 13.56 MHz, and k = 0.02 reflects
 * about 2 ohm into the coil, which lowers the tank Q by about 2%.
-.subckt field LA LB amp=3.64 coffset=0
+.subckt field LA LB amp=3.72 coffset=0
 vsrc src 0 SIN(0 {amp} 13.56meg)
 rsrc src p1 50
 cser p1 p2 23.92p

@@ -50,7 +50,7 @@ xbsb sb_s 0 0 vdd vdd s_b sky130_fd_sc_hd__buf_2
 xbck ck_s 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
 xdet la lb vbn vbdiv rst s_a s_b ca cb vdd 0 peak_detector
-xcmp ca cb cmp_clk out vdd 0 comparator
+xcmp ca cb cmp_clk out ready vdd 0 comparator
 cout out 0 5f
 
 .control

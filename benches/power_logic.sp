@@ -1,7 +1,8 @@
 * power logic: the search logic as the kit's transistor cells, driven as in a burst
 * The front end is left out to keep the run short. Its inputs load the logic
 * with estimated wire and gate capacitance, the power-on reset follows the
-* bias cell's timing at tt, and the comparator keeps every other bit.
+* bias cell's timing at tt, and the comparator keeps every other bit and
+* reports READY two delay cells after its strobe.
 .include $ROOT/build/logic/tuner_logic_cells.spice
 
 vsup vdd_s 0 PWL(0 0 5u {vdd})
@@ -16,7 +17,9 @@ rpor por_s por_n 1k
 vres res_s 0 PULSE(0 {vdd} 1.05u 2n 2n 3.996u 8u)
 rres res_s result 1k
 
-xlogic clk pd por_n result c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd_logic 0 tuner_logic
+xready1 cmp_clk 0 0 vdd vdd ready1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xready2 ready1 0 0 vdd vdd ready sky130_fd_sc_hd__clkdlybuf4s50_1
+xlogic clk pd por_n result ready c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd_logic 0 tuner_logic
 
 * loads: wire and the front end's input gates (estimated)
 cl_c5 c5 0 15f

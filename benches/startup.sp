@@ -16,13 +16,14 @@ vpd pd_s 0 PWL(0 {vdd} {release} {vdd} {release+2n} 0)
 rpd pd_s pd 100
 
 xfield la lb field coffset=5p
-xbank la lb vrect vdd 0 c0 c1 c2 c3 c4 c5 rst cap_bank
+* the bank's EN is the logic's EN, which also enables the bias
+xbank la lb vrect vdd 0 c0 c1 c2 c3 c4 c5 rst en cap_bank
 xrect la lb vrect rect_hold vdd 0 rectifier
 xdet la lb vbn vbdiv rst s_a s_b ca cb vdd 0 peak_detector
-xcmp ca cb cmp_clk result vdd 0 comparator
+xcmp ca cb cmp_clk result ready vdd 0 comparator
 vbias_meter vdd vdd_bias 0
 xbias en vbn vbdiv por_n vdd_bias 0 bias
-xlogic clk pd por_n result c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd 0 tuner_logic
+xlogic clk pd por_n result ready c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd 0 tuner_logic
 cload vrect 0 200p
 iload vrect 0 10u
 

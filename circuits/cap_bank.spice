@@ -1,6 +1,6 @@
 * cap_bank: 6-bit differential MIM bank with series 5 V switches
 
-.subckt cap_bank LA LB VRECT VDD VSS C0 C1 C2 C3 C4 C5 PUMP
+.subckt cap_bank LA LB VRECT VDD VSS C0 C1 C2 C3 C4 C5 PUMP EN
 
 * Fixed capacitance that centres the range: best code 33 with 5 pF added at
 * tt, counting 130 fF from the rectifier, detector divider and wiring. Retune
@@ -38,11 +38,19 @@ XCA5 X5 LA sky130_fd_pr__cap_mim_m3_1 W={unit_w} L={unit_w} m=32
 XCB5 Y5 LB sky130_fd_pr__cap_mim_m3_1 W={unit_w} L={unit_w} m=32
 XS5 X5 G5 Y5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={switch_w} L=0.5 ad={switch_w*0.29} as={switch_w*0.29} pd={2*switch_w+0.58} ps={2*switch_w+0.58} m=32
 
-* Pump clock, PKA in phase with PUMP
+* Pump clock, PKA in phase with PUMP while EN is high, both low while it
+* is low. The series PMOS are W=6: at W=4 the pump's load slowed the rising
+* edges to 16 ns and VCP fell 50 mV below the old inverters' at 1.5 V VRECT.
+XNEI ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPEI ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNK1 PKB PUMP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPK1 PKB PUMP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK3 PKB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPK1 PKB PUMP NK1 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPK3 NK1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNK2 PKA PKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPK2 PKA PKB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK4 PKA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPK2 PKA PKB NK2 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPK4 NK2 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Cross-coupled doubler, VCP near 2 VDD: 5 pF flying and 5 pF hold reach
 * 3 V in four cycles at ss. The flying plates face the clock drivers, so
@@ -66,6 +74,30 @@ XPP2 F2 Q1 VCP VCP sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.5
 XNH1 F1 Q1 VCP VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNH2 F2 Q2 VCP VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCP VCP VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=4
+
+* Sleep release. While EN is low VCP is switched onto VRECT, so VSUP takes
+* its sleeping value within a microsecond of DONE instead of draining with
+* the hold capacitor through the TAP divider. Q1 and Q2 are grounded then:
+* a doubler left with its gates high feeds a collapsed VRECT from VDD
+* through VCP. With both clocks low the first edge of a burst is a rising
+* one, so no pump node is kicked below ground. Going to sleep draws 5 to
+* 14 pC from VRECT as the flying plates join VCP.
+* Q1, Q2 held low, minimum size
+XNQ1 Q1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNQ2 Q2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* level shifter onto VSUP, sized as the bit drivers'
+XNE1 GRB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNE2 GREL ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPE1 GRB GREL VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPE2 GREL GRB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Release gate. The PMOS well sits on VSUP, never below VCP or VRECT by
+* more than the selector's drop; L=1 keeps its leakage from the pump small.
+* The NMOS passes a VRECT too low for the PMOS.
+XPRL VCP GREL VRECT VSUP sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRL VCP GRB VRECT VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* With VCP tied to VRECT the selector comparator sits at its balance point,
+* and VSUP sagged 20 mV below both at ss, so sleep turns the VRECT side on.
+XNSR SELR ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * VSUP selector. The cross-coupled pair alone leaves a dead zone of one
 * PMOS threshold around VRECT = VCP, where VSUP hangs a diode below both,
@@ -224,6 +256,11 @@ CWQ1 Q1 VSS 5f
 CWQ2 Q2 VSS 5f
 CWKA PKA VSS 10f
 CWKB PKB VSS 10f
+CWEB ENB VSS 3f
+CWK1 NK1 VSS 1f
+CWK2 NK2 VSS 1f
+CWRB GRB VSS 3f
+CWRL GREL VSS 3f
 CWR SELR VSS 3f
 CWC SELC VSS 3f
 CWNA NA VSS 2f

@@ -1,5 +1,5 @@
 * comparator: StrongARM latch with a pfet input pair and a NAND set-reset latch
-.subckt comparator INP INN CLK OUT VDD VSS
+.subckt comparator INP INN CLK OUT READY VDD VSS
 
 * clock inverter
 XMCP CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,6 +45,34 @@ XMRB OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.
 XMRC OUTB XPB NRA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMRD NRA OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
+* READY: split detectors
+XMDP SP XN XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMDN SN XP XN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSPR SP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSNR SN CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* high-threshold inverters
+XMHPP SPB SP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHPN SPB SP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMHNP SNB SN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHNN SNB SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* either side split, SPLIT = NAND(SPB, SNB)
+XMYA SPLIT SPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
+XMYB SPLIT SNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
+XMYC SPLIT SPB NY VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
+XMYD NY SNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
+
+* margin delay
+XMD1P D1 SPLIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
+XMD1N D1 SPLIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* READY = NOR(CKB, D1)
+XMQA NQ CKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.88 ps=3.88
+XMQB READY D1 NQ VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.88 ps=3.88
+XMQC READY CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
+XMQD READY D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
+
 * estimated wire loads
 CWCKB CKB VSS 3f
 CWTAIL TAIL VSS 3f
@@ -56,4 +84,11 @@ CWXPB XPB VSS 1f
 CWXNB XNB VSS 1f
 CWOUTB OUTB VSS 1f
 CWOUT OUT VSS 3f
+CWSP SP VSS 1f
+CWSN SN VSS 1f
+CWSPB SPB VSS 1f
+CWSNB SNB VSS 1f
+CWSPLIT SPLIT VSS 1f
+CWD1 D1 VSS 1f
+CWREADY READY VSS 3f
 .ends comparator

@@ -1,8 +1,8 @@
 * gistank-tuner macro: front end and search logic
 
 .subckt gistank_tuner LA LB VRECT VDD VSS PD CLK C5 C4 C3 C2 C1 C0 DONE
-xfront LA LB VRECT VDD VSS EN C5 C4 C3 C2 C1 C0 RECT_HOLD RST S_A S_B CMP_CLK RESULT POR_N tuner_front
-xlogic CLK PD POR_N RESULT C5 C4 C3 C2 C1 C0 EN S_A S_B CMP_CLK RST RECT_HOLD DONE VDD VSS tuner_logic
+xfront LA LB VRECT VDD VSS EN C5 C4 C3 C2 C1 C0 RECT_HOLD RST S_A S_B CMP_CLK RESULT READY POR_N tuner_front
+xlogic CLK PD POR_N RESULT READY C5 C4 C3 C2 C1 C0 EN S_A S_B CMP_CLK RST RECT_HOLD DONE VDD VSS tuner_logic
 
 * wire loads (estimated)
 cw_clk CLK VSS 10f

@@ -35,6 +35,33 @@ VRECT at 0.74 of the swing
    3.5 V, at 4.3 uA of standing drain; it changes the plan's topology and
    is not taken.
 
+Pump clock edges slowed by the sleep gating
+   The bank's pump clocks became NOR gates of PUMP and EN, so that both sit
+   low while the bank sleeps. With the series PMOS at W=4 the pump's load
+   slowed their rising edges to 16 ns and VCP came out 48 mV lower. At W=6
+   the edges take about 2 ns and VCP no longer depends on the width.
+
+VDD feeding a collapsed VRECT through the pump
+   Once VCP is switched onto VRECT in sleep, a doubler left with both gates
+   high conducts from VDD through VCP into VRECT. Q1 and Q2 are now grounded
+   while EN is low, and both clocks are held low, which leaves 0.35 nA from
+   VDD at ff with VRECT at 0 V (bank release deck).
+
+VSUP sag with VCP equal to VRECT
+   With VCP tied to VRECT the selector comparator sat at its balance point
+   and VSUP hung 22 mV below both at ss, still drifting. A pull-down on SELR
+   while EN is low turns the VRECT side fully on (2.999 V at ss).
+
+TAP settles slowly after a burst (open)
+   VSUP now settles within 1 us of EN falling at every corner, but TAP takes
+   32 us at tt and 10 us at ff, and at ss it still drifts 20 mV over the
+   last 10 us of a 60 us run (bank release deck). The divider's 0.3 to
+   0.6 uA drives about 100 pF of switch nodes, and with VRECT at 3 V the
+   off nodes swing to -0.35 to -0.48 V, so their junctions rectify and pull
+   TAP 0.11 to 0.19 V below VSUP/3. A divider four times stiffer settled in
+   14 us at tt but cost 0.3 V of VCP in a burst and the wake from a
+   collapsed VRECT, so it was not taken.
+
 Detector and bias
 -----------------
 
@@ -163,15 +190,28 @@ Transistor logic beside the tank
    driven as in a burst and loaded with the front end's estimated input
    capacitance, for the logic's current. The rows read the sum.
 
-Reference front end disagrees with the tuned macro (open)
-   At tt with 0 pF the burst ends at code 48 with a tuned swing of 3.82 V.
-   The reference front end held at code 48, started from the burst's values
-   of VRECT and the bank's slow nodes, settles at 3.66 V and peaks at code
-   45 (3.79 V), as if it carried about 1 pF more. The same shift shows at 5
-   and 10 pF (two and one codes). Per-unit bias resistors, a stiffer TAP
-   and starting from the burst's node values did not remove it, and a run
-   of 40 us shows the reference settled. We have not found the cause. The
-   code error and swing error rows read the reference as it is.
+Reference front end disagrees with the tuned macro
+   At tt with 0 pF the burst ended at code 48 with a tuned swing of 3.82 V,
+   while the reference front end held at code 48 settled at 3.66 V and
+   peaked at code 45, as if it carried about 1 pF more. Per-unit bias
+   resistors, a stiffer TAP and starting from the burst's node values did
+   not remove it. The cause was the integration method: gear damps a
+   13.56 MHz tank, and it damps it more at a longer step. The macro, whose
+   logic events hold its step near 1.34 ns, and the parked reference at
+   2 ns were read through different amounts of numerical loss. Every deck
+   now runs trapezoidal integration, and the burst and the window share one
+   maximum step (next note).
+
+Integration step of the tank decks
+   With trapezoidal integration at a 2 ns maximum step and nothing else
+   changed, the tune bench at tt gave final codes 48, 34 and 20 against
+   best codes 46, 33 and 20 at 0, 5 and 10 pF, with swing errors of 1.45,
+   2.94 and 0.59 %. Halved to 1 ns, the same bench gave the same final and
+   best codes, and swing errors of 1.30, 2.84 and 0.87 %, so no best code
+   moved and no swing error moved by more than 0.3 percentage points. We
+   keep 2 ns for both the burst and the window. A run cost 15 CPU minutes
+   at 2 ns and 23 at 1 ns (both `signoff sim ... tune --corner tt`, three
+   offsets side by side).
 
 Every decision lost at ff (open)
    At ff every burst ends at code 0 or 1. A rerun of the 5 pF burst with the

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of it found
-three more cases. This table keeps every finding with the fix taken and the
-test or run that covers it. Status gives the figure of the run named; runs are
-schematic runs of the first cut (see the README for how each was made).
+The plan was reviewed before design work, a second reading of it found three
+more cases (R2), and a review of the first cut found fourteen (R3). This table
+keeps every finding with the fix taken and the test or run that covers it.
+Status gives the figure of the run named; runs are schematic runs (see the
+README for how each was made).
 
 .. list-table::
    :header-rows: 1

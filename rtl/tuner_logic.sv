@@ -6,6 +6,7 @@ module tuner_logic (
   input  logic       pd,
   input  logic       por_n,
   input  logic       result,
+  input  logic       ready,
   output logic [5:0] code,
   output logic       en,
   output logic       s_a,
@@ -25,7 +26,7 @@ module tuner_logic (
   );
 
   tuner_phase u_phase (
-    .clk, .code(code_i), .en(en_i), .sa, .sb, .dec, .park, .hold, .done(done_i),
+    .clk, .code(code_i), .en(en_i), .sa, .sb, .dec, .park, .hold, .done(done_i), .ready,
     .code_o(code), .en_o(en), .s_a, .s_b, .cmp_clk, .rst, .rect_hold, .done_o(done)
   );
 

@@ -4,8 +4,10 @@
 // the trial code minus one onto CB, and the comparator keeps the bit when CA is
 // not below CB. The comparator is strobed on the edge that ends each B cycle, so
 // its result reaches the code combinationally and is registered one cycle later.
-// The last result is written on the falling edge after the twelfth search edge,
-// when the comparator has long settled, and DONE rises with it.
+// The decision flag DEC is registered on the falling edge before each decision
+// edge, so the phase cells time the strobe from the clock alone. The last result
+// is written on the falling edge after the twelfth search edge, and DONE rises
+// with it.
 `timescale 1ns/1ps
 
 module tuner_search #(
@@ -36,6 +38,7 @@ module tuner_search #(
   logic [5:0] decided_q;
   logic [5:0] final_q;
   logic       done_q;
+  logic       dec_q;
 
   // PD clears the burst at once; only its release is synchronised
   assign rst_n = por_n & ~pd;
@@ -118,11 +121,19 @@ module tuner_search #(
       done_q <= 1'b1;
   end
 
+  // High from the falling edge in each B cycle through the decision edge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      dec_q <= 1'b0;
+    else
+      dec_q <= state_q == SEARCH && b_cycle;
+  end
+
   assign en   = rst_n & ~done_q;
   assign park = ~rst_n | done_q | state_q == IDLE;
   assign sa   = ~park & (state_q == WARM || (state_q == SEARCH && !b_cycle));
   assign sb   = ~park & state_q == SEARCH & b_cycle;
-  assign dec  = ~park & ((state_q == SEARCH && !b_cycle && count_q != 4'd0) || state_q == LAST);
+  assign dec  = dec_q;
   assign hold = ~park & (state_q == SEARCH || state_q == LAST);
   assign done = done_q & ~pd;
 

@@ -33,7 +33,7 @@ def require(figures, names, what):
 def deck_text(body, header, netlist, params, control="", includes=()):
     lines = [f"* {body.stem} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
              f".include {header}", f".include {netlist}",
-             ".options method=gear"]
+             ".options method=trap"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [f".include {ROOT / include}" for include in includes]
     text = body.read_text().replace("$ROOT", str(ROOT))

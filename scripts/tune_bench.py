@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Tune bench: a tuning burst, then the same front end held at each code of a
-window around the final code, each code a run of its own.
+window around the final code, widened while the largest swing lies on its edge.
 
 Run by signoff as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_COFFSET, and prints the figures as "name = value".
@@ -14,12 +14,17 @@ from bench_run import ROOT, BenchError, deck_text, require, run_ngspice
 
 BURST = ROOT / "benches" / "tune_burst.sp"
 WINDOW = ROOT / "benches" / "tune_window.sp"
-HALF_WIDTH = 5
+HALF_WIDTH = 3
 LAST_CODE = 63
 CLOCK_DELAY = 1e-6
 CLOCK_PERIOD = 2e-6
-SETTLE = 10e-6
+SETTLE = 30e-6
 HOLD = 12e-6
+SEARCH_CYCLES = 12
+# VSUP and TAP are read over DRIFT_SPAN after the tuned swing, each averaged
+# over four carrier periods
+DRIFT_SPAN = 4e-6
+AVERAGE = 4 / 13.56e6
 
 # Nodes that settle over tens of microseconds: the window starts from the
 # burst's values so that it differs from the tuned macro in its code alone.
@@ -50,6 +55,37 @@ def window_codes(final_code):
     return list(range(low, high + 1))
 
 
+def widening(swings):
+    """Codes to add beyond the edge that holds the largest swing, or none."""
+    best_code = max(sorted(swings), key=lambda code: swings[code])
+    low, high = min(swings), max(swings)
+    if best_code == low and low > 0:
+        return list(range(max(low - HALF_WIDTH, 0), low))
+    if best_code == high and high < LAST_CODE:
+        return list(range(high + 1, min(high + HALF_WIDTH, LAST_CODE) + 1))
+    return []
+
+
+def applied_codes(codes, results):
+    """Check the code of each search cycle against the decisions before it.
+
+    codes holds the code applied in each of the twelve cycles, results the
+    comparator's result after each of the six decisions. Returns the final
+    code that the decisions call for.
+    """
+    if len(codes) != SEARCH_CYCLES or len(results) != SEARCH_CYCLES // 2:
+        raise BenchError(f"{len(codes)} cycles and {len(results)} decisions read")
+    decided = 0
+    for cycle, code in enumerate(codes):
+        weight = 1 << (5 - cycle // 2)
+        expected = decided | weight if cycle % 2 == 0 else decided | (weight - 1)
+        if code != expected:
+            raise BenchError(f"search cycle {cycle} applied code {code}, the decisions call for {expected}")
+        if cycle % 2 == 1 and results[cycle // 2]:
+            decided |= weight
+    return decided
+
+
 def tune_figures(final_code, tuned_swing, swings):
     """Best code and errors from the swing at each code of the window.
 
@@ -78,22 +114,64 @@ def tune_figures(final_code, tuned_swing, swings):
 def burst_control(vdd):
     half = vdd / 2
     pins = [f"c{bit}" for bit in range(6)]
-    saved = ["la", "lb", "done", "xdut.rect_hold"] + pins + [dut_node(node) for node in SLOW_NODES]
+    supplies = [dut_node("xbank.vsup"), dut_node("xbank.tap")]
+    saved = ["la", "lb", "done", "xdut.rect_hold", "xdut.result"] + pins + [dut_node(node) for node in SLOW_NODES]
     lines = [".control", "set num_threads=1", "save " + " ".join(saved),
-             f"tran 2n {SETTLE + 72e-6:.6g} 0 2n",
+             f"tran 2n {SETTLE + 76e-6:.6g} 0 2n",
              f"meas tran t_search when v(xdut.rect_hold)={half:.6g} rise=1",
              f"meas tran t_done when v(done)={half:.6g} rise=1",
              "meas tran vrect_search find v(vrect) at=$&t_search",
              "let t_code = t_done + 1u", f"let t_to = t_done + {SETTLE:.6g}", "let t_from = t_to - 0.3u"]
     lines += [f"meas tran level_{pin} find v({pin}) at=$&t_code" for pin in pins]
     lines += ["let vd = v(la) - v(lb)", "meas tran tuned_swing max vd from=$&t_from to=$&t_to"]
-    lines += [f"meas tran state_{index} find v({dut_node(node)}) at=$&t_to" for index, node in enumerate(SLOW_NODES)]
+    # Slow nodes as means over whole carrier periods: the switch nodes swing by
+    # volts within each one, and the window's tank starts at rest.
+    lines.append(f"let t_read = t_to - {AVERAGE:.6g}")
+    lines += [f"meas tran state_{index} avg v({dut_node(node)}) from=$&t_read to=$&t_to"
+              for index, node in enumerate(SLOW_NODES)]
+
+    # Supply drift while the swing is read. TAP ripples by most of a volt at
+    # the carrier, so each level is a mean over whole carrier periods.
+    lines += [f"let t_end = t_to + {DRIFT_SPAN:.6g}", f"let t_last = t_end - {AVERAGE:.6g}"]
+    for name, node in zip(["vsup", "tap"], supplies):
+        lines += [f"meas tran {name}_read avg v({node}) from=$&t_read to=$&t_to",
+                  f"meas tran {name}_end avg v({node}) from=$&t_last to=$&t_end"]
+
+    # Code in the middle of each search cycle's low half, RESULT after each decision
+    lines.append(f"let t_start = {CLOCK_DELAY:.6g} + {CLOCK_PERIOD:.6g} * floor((t_search - {CLOCK_DELAY:.6g}) / {CLOCK_PERIOD:.6g})")
+    for cycle in range(SEARCH_CYCLES):
+        lines.append(f"let t_cycle = t_start + {cycle * CLOCK_PERIOD + 0.75 * CLOCK_PERIOD:.6g}")
+        lines += [f"meas tran cycle{cycle}_{pin} find v({pin}) at=$&t_cycle" for pin in pins]
+        if cycle % 2 == 1:
+            lines.append(f"let t_result = t_start + {(cycle + 1) * CLOCK_PERIOD + 0.25 * CLOCK_PERIOD:.6g}")
+            lines.append(f"meas tran result{cycle // 2} find v(xdut.result) at=$&t_result")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def settled_supplies(burst):
+    """Larger move of VSUP and TAP from the swing's read to the end of the run."""
+    drift = 0.0
+    for name in ["vsup", "tap"]:
+        read, end = require(burst, [f"{name}_read", f"{name}_end"], "the burst")
+        drift = max(drift, abs(read - end))
+    return drift
+
+
 def dut_node(node):
     return node if node == "vrect" else f"xdut.xfront.{node}"
+
+
+def search_sequence(burst, vdd):
+    """Codes of the twelve search cycles and the six results, from the burst."""
+    codes = [final_code(require(burst, [f"cycle{cycle}_c{bit}" for bit in range(6)], "the burst"), vdd)
+             for cycle in range(SEARCH_CYCLES)]
+    results = []
+    for level in require(burst, [f"result{index}" for index in range(SEARCH_CYCLES // 2)], "the burst"):
+        if not -0.2 * vdd < level < 1.2 * vdd or abs(level - vdd / 2) < 0.2 * vdd:
+            raise BenchError(f"RESULT at {level} V after a decision")
+        results.append(level > vdd / 2)
+    return codes, results
 
 
 def window_control(codes, states):
@@ -133,11 +211,22 @@ def main():
         print(f"vrect_search_v = {vrect_search:.6g}")
         print(f"vrect_tuned_v = {states[0]:.6g}")
 
+        # d_cosim has been seen to drop output events, so every applied code is checked
+        codes, results = search_sequence(burst, vdd)
+        print("search codes " + " ".join(str(code) for code in codes))
+        if applied_codes(codes, results) != final:
+            raise BenchError(f"final code {final}, the decisions call for {applied_codes(codes, results)}")
+        # A row of our own holds this within 10 mV, so that the swings are read settled
+        print(f"supply_drift_mv = {1e3 * settled_supplies(burst):.6g}")
+
+        swings = {}
         codes = window_codes(final)
-        window = run_ngspice(deck_text(WINDOW, header, netlist, {"coffset": coffset},
-                                       window_control(codes, states)), folder, "window")
-        swings = dict(zip(codes, require(window, [f"swing_{code}" for code in codes], "the window")))
-        for code in codes:
+        while codes:
+            window = run_ngspice(deck_text(WINDOW, header, netlist, {"coffset": coffset},
+                                           window_control(codes, states)), folder, f"window{min(codes)}")
+            swings.update(zip(codes, require(window, [f"swing_{code}" for code in codes], "the window")))
+            codes = widening(swings)
+        for code in sorted(swings):
             print(f"window code {code} swing {swings[code]:.6g}")
         figures = tune_figures(final, tuned, swings)
     except (OSError, ValueError, KeyError, BenchError) as error:

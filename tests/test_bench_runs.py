@@ -6,13 +6,29 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
+def search_lines(final, dropped=None):
+    """The burst's reading of a clean search that ends at final."""
+    lines, decided = [], 0
+    for bit in range(5, -1, -1):
+        cycle = 2 * (5 - bit)
+        for offset, code in enumerate([decided | 1 << bit, decided | (1 << bit) - 1]):
+            if cycle + offset == dropped:
+                code ^= 1
+            lines += [f"cycle{cycle + offset}_c{pin} = {1.8 * (code >> pin & 1)}" for pin in range(6)]
+        lines.append(f"result{5 - bit} = {1.8 * (final >> bit & 1)}")
+        decided |= final & 1 << bit
+    return lines
+
+
 BURST = "\n".join([
     "t_search            =  4.600340e-05",
     "t_done              =  7.000333e-05",
     "vrect_search        =  1.61e+00",
     "tuned_swing         =  3.80e+00 at=  7.97e-05",
+    "vsup_read = 3.102", "vsup_end = 3.1", "tap_read = 0.998", "tap_end = 1.0",
 ] + [f"level_c{bit}             =  {level}" for bit, level in enumerate([0, 0, 0, 1.8, 0, 1.8])]
-  + [f"state_{index}             =  1.0" for index in range(17)])
+  + [f"state_{index}             =  1.0" for index in range(17)]
+  + search_lines(40))
 
 
 def run_bench(tmp_path, script, answers, args=(), vdd="1.8"):
@@ -43,6 +59,44 @@ def test_tune_bench_end_to_end(tmp_path):
     assert out["best_code"] == 42
     assert out["code_error_lsb"] == 2
     assert abs(out["swing_error_pct"] - 100 * (1 - 3.80 / 3.85)) < 1e-3
+    assert abs(out["supply_drift_mv"] - 2) < 1e-6
+
+
+def test_tune_bench_widens_the_window_to_the_peak(tmp_path):
+    window = {str(code): 3.85 - 0.01 * (code - 46) ** 2 for code in range(30, 55)}
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
+    assert result.returncode == 0, result.stderr
+    out = figures(result.stdout)
+    assert out["best_code"] == 46
+    assert out["code_error_lsb"] == 6
+    # 37 to 43, then 44 to 46 with the peak on the edge again, then 47 to 49
+    assert "window code 49 swing" in result.stdout
+    assert "window code 50 swing" not in result.stdout
+    assert "window code 36 swing" not in result.stdout
+
+
+def test_tune_bench_fails_on_a_dropped_code(tmp_path):
+    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46)}
+    burst = BURST.replace("\n".join(search_lines(40)), "\n".join(search_lines(40, dropped=7)))
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
+    assert result.returncode == 1
+    assert "search cycle 7" in result.stderr
+
+
+def test_tune_bench_prints_the_supply_drift(tmp_path):
+    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46)}
+    burst = BURST.replace("tap_read = 0.998", "tap_read = 0.95")
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
+    assert result.returncode == 0, result.stderr
+    assert abs(figures(result.stdout)["supply_drift_mv"] - 50) < 1e-6
+
+
+def test_tune_bench_fails_without_a_supply_reading(tmp_path):
+    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46)}
+    burst = BURST.replace("tap_read = 0.998", "tap_read = 0.9.8")
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
+    assert result.returncode == 1
+    assert "tap_read" in result.stderr
 
 
 def test_tune_bench_fails_on_a_missing_swing(tmp_path):

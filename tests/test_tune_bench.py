@@ -36,9 +36,90 @@ def test_nan_figure_fails():
 
 
 def test_window_is_clipped_at_the_bank_ends():
-    assert tune_bench.window_codes(33) == list(range(28, 39))
-    assert tune_bench.window_codes(1) == list(range(0, 7))
-    assert tune_bench.window_codes(62) == list(range(57, 64))
+    assert tune_bench.window_codes(33) == list(range(30, 37))
+    assert tune_bench.window_codes(1) == list(range(0, 5))
+    assert tune_bench.window_codes(62) == list(range(59, 64))
+
+
+def test_window_widens_past_the_edge_that_holds_the_peak():
+    assert tune_bench.widening(swings_peaking_at(40, range(30, 37))) == [37, 38, 39]
+    assert tune_bench.widening(swings_peaking_at(20, range(30, 37))) == [27, 28, 29]
+    assert tune_bench.widening(swings_peaking_at(33, range(30, 37))) == []
+
+
+def test_window_stops_widening_at_the_bank_ends():
+    assert tune_bench.widening(swings_peaking_at(70, range(57, 64))) == []
+    assert tune_bench.widening(swings_peaking_at(-3, range(0, 4))) == []
+    assert tune_bench.widening(swings_peaking_at(70, range(55, 62))) == [62, 63]
+
+
+def search_of(final):
+    """Codes and results of a clean search that ends at final."""
+    codes, results, decided = [], [], 0
+    for bit in range(5, -1, -1):
+        codes += [decided | 1 << bit, decided | (1 << bit) - 1]
+        results.append(bool(final >> bit & 1))
+        decided |= final & 1 << bit
+    return codes, results
+
+
+def test_applied_codes_of_a_clean_search():
+    for final in (0, 1, 32, 45, 46, 63):
+        assert tune_bench.applied_codes(*search_of(final)) == final
+
+
+def test_a_dropped_code_event_fails():
+    codes, results = search_of(45)
+    codes[4] = 39
+    with pytest.raises(tune_bench.BenchError, match="cycle 4"):
+        tune_bench.applied_codes(codes, results)
+    codes, results = search_of(45)
+    results[1] = not results[1]
+    with pytest.raises(tune_bench.BenchError, match="cycle 4"):
+        tune_bench.applied_codes(codes, results)
+
+
+def test_a_short_search_log_fails():
+    codes, results = search_of(45)
+    with pytest.raises(tune_bench.BenchError):
+        tune_bench.applied_codes(codes[:11], results)
+    with pytest.raises(tune_bench.BenchError):
+        tune_bench.applied_codes(codes, results[:5])
+
+
+def burst_sequence(codes, results, vdd=1.8):
+    figures = {}
+    for cycle, code in enumerate(codes):
+        figures.update({f"cycle{cycle}_c{bit}": vdd * (code >> bit & 1) for bit in range(6)})
+    figures.update({f"result{index}": vdd * result for index, result in enumerate(results)})
+    return figures
+
+
+def test_search_sequence_reads_the_pins():
+    codes, results = search_of(45)
+    assert tune_bench.search_sequence(burst_sequence(codes, results), 1.8) == (codes, results)
+
+
+def test_a_result_between_levels_fails():
+    figures = burst_sequence(*search_of(45))
+    figures["result2"] = 0.85
+    with pytest.raises(tune_bench.BenchError, match="RESULT"):
+        tune_bench.search_sequence(figures, 1.8)
+    del figures["result2"]
+    with pytest.raises(tune_bench.BenchError, match="result2"):
+        tune_bench.search_sequence(figures, 1.8)
+
+
+def test_supply_drift_is_the_larger_move_to_the_end():
+    burst = {"vsup_read": 3.004, "vsup_end": 3.0, "tap_read": 1.0, "tap_end": 1.01}
+    assert tune_bench.settled_supplies(burst) == pytest.approx(0.010)
+    burst.update(vsup_read=2.97)
+    assert tune_bench.settled_supplies(burst) == pytest.approx(0.030)
+    burst.update(vsup_read=3.0, tap_read=1.05)
+    assert tune_bench.settled_supplies(burst) == pytest.approx(0.040)
+    del burst["tap_end"]
+    with pytest.raises(tune_bench.BenchError):
+        tune_bench.settled_supplies(burst)
 
 
 def swings_peaking_at(peak, codes):
