@@ -1,4 +1,4 @@
-* comparator: StrongARM latch with a pfet input pair and a NAND set-reset latch
+* comparator: StrongARM latch with a pfet input pair, a NAND set-reset latch and a READY output
 .subckt comparator INP INN CLK OUT READY VDD VSS
 
 * clock inverter
@@ -46,6 +46,9 @@ XMRC OUTB XPB NRA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.
 XMRD NRA OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
 * READY: split detectors
+* Each conducts only once its own side leads the other by a PMOS threshold,
+* so the common-mode rise of both sides before they split (0.85 V at ss)
+* cannot raise READY.
 XMDP SP XN XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMDN SN XP XN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XMSPR SP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
@@ -63,7 +66,7 @@ XMYB SPLIT SNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 XMYC SPLIT SPB NY VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMYD NY SNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
-* margin delay
+* margin delay, a few regeneration time constants
 XMD1P D1 SPLIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMD1N D1 SPLIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 

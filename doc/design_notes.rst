@@ -202,6 +202,15 @@ Reference front end disagrees with the tuned macro
    now runs trapezoidal integration, and the burst and the window share one
    maximum step (next note).
 
+Reference reads more swing than the macro (open)
+   With the window started from averaged slow nodes, the reference front end
+   held at the macro's final code reads 2 to 5 % more swing than the macro
+   itself 30 us after DONE: 3.95 V against 3.77 V at tt, 10 pF, code 19, and
+   4.02 V against 3.93 V at tt, 0 pF, code 45 (CI run in the README). The
+   best codes still agree within 1 LSB, but swing_error misses at tt, 5 and
+   10 pF and at ff, 10 pF. We have not found the cause; TAP, still settling
+   after DONE, is one candidate.
+
 Integration step of the tank decks
    With trapezoidal integration at a 2 ns maximum step and nothing else
    changed, the tune bench at tt gave final codes 48, 34 and 20 against
@@ -213,14 +222,56 @@ Integration step of the tank decks
    at 2 ns and 23 at 1 ns (both `signoff sim ... tune --corner tt`, three
    offsets side by side).
 
-Every decision lost at ff (open)
-   At ff every burst ends at code 0 or 1. A rerun of the 5 pF burst with the
-   detector and comparator probed shows the first decision already wrong:
-   CA (code 32) holds 0.337 V and CB (code 31) 0.321 V, yet RESULT stays low,
-   and it stays low at every later strobe, so every bit is cleared and the
-   tank detunes until VRECT collapses. The comparator's own deck decides
-   correctly at ff with a 0.33 V common mode too (offset -0.03 mV, 5.3 ns,
-   but 264 mV of common-mode and 13 mV of differential kickback), so the
-   fault lies in how the macro strobes or loads it. We have not traced it
-   further.
+Every decision lost at ff
+   At ff every burst of the first cut ended at code 0 or 1. The comparator
+   was strobed when the RTL's decision flag arrived through the bridges,
+   2.11 ns after CLK at every corner, and the chain's blanking then let S_A
+   close onto P, already in reset, 0.24 ns later at ff (1.15 ns at tt). C_A
+   fell below C_B before the latch had split, so every bit was cleared, and
+   at tt the same disturbance biased each decision by about 15 mV towards
+   keeping the bit. The flag is now registered on the falling edge before
+   each decision edge, the strobe is the third tap of the clock chain, and
+   on a decision edge the next sample switch and P's reset wait for the
+   comparator's READY, with the falling edge as the time-out. The decision
+   deck, which drives the detector and comparator through the phase cells
+   as transistors, flips at -0.41 mV (tt), -1.45 mV (ss) and +0.17 mV (ff)
+   at the detector input.
 
+READY before the latch has split
+   At ss both StrongARM sides rise together to about 0.85 V before they
+   split, above the 0.6 V threshold of the output inverters, so READY taken
+   from those inverters would fire early. Each side now has a split
+   detector, a low-threshold PMOS whose source is that side and whose gate
+   is the other side, so it conducts only once the two sides differ by a
+   threshold. A NAND of the two detectors, one slow inverter as margin, and
+   a NOR with the inverted strobe give READY.
+
+READY detector leakage (open)
+   The inverters after the split detectors use low-threshold PMOS for a
+   high switching point. With their input at VDD after each decision they
+   leak at ff, 85 C, and the comparator draws 0.455 uA at one strobe every
+   4 us against 0.318 uA before READY (comparator deck). A variant with a
+   standard-threshold Schmitt trigger and an NMOS pull-down gated by the
+   other side draws 0.350 uA and passes the same deck; it has not had a
+   tune run yet.
+
+Window started from instantaneous node values
+   The reference front end started from the burst's slow nodes read at one
+   instant. The switch nodes swing by volts within each carrier period, so
+   an instant gave an arbitrary phase, and at 0 pF the window's tank fell to
+   1.7 V at every code while the macro held 4.0 V. The nodes are now read as
+   means over four carrier periods, and the same front end then reads 3.99
+   to 4.04 V at codes 44 to 46.
+
+Cost of the phase cells
+   With the phase cells as transistors the decision deck takes 56 s a
+   bisection step against 17 s for the offset deck with buffered ideal
+   edges, at the same number of time points: the extra 300 MOS of the
+   cells triple the cost of each point. The mismatch rows therefore still
+   read the offset deck, and only the systematic error is run through the
+   phase cells.
+
+Bench time-outs under load
+   Nine tune runs, the power bench and a helper's runs on eight cores
+   timed out at 30 minutes of wall time after 14 CPU minutes each. The
+   bench time-outs are now at least twice the CPU time of a run.

@@ -117,3 +117,102 @@ README for how each was made).
      - search test in Icarus (peaks between codes, every final code exact);
        logic bench to check bit 0 exactly
      - Fixed: in Icarus every one of 72 peaks between 8.0 and 57.7 lands on the nearest code, bit 0 included (search test). The logic bench is not built yet.
+   * - R3-1
+     - At ff the sample switch closed onto P in reset 0.24 ns after the
+       strobe and every decision was lost; at tt the 1.15 ns gap biased each
+       decision by about 15 mV towards keeping the bit.
+     - high
+     - Strobe from the clock chain gated by a decision flag registered on
+       the falling edge; the next sample switch and P's reset wait for the
+       comparator's READY, with the falling edge as the time-out.
+     - decision_error row (decision deck, every corner); tune rows at ff
+     - Fixed: the decision bench flips at -0.41, -1.45 and +0.17 mV at tt, ss and ff, and the ff bursts end at 53, 38 and 24 for best codes 54, 38 and 24 (CI run in the README).
+   * - R3-2
+     - Gear integration damped the tank, and the macro and the reference
+       were read at different steps.
+     - high
+     - Trapezoidal integration in every deck; one 2 ns maximum step for the
+       burst and the window.
+     - step-halving runs in the design notes; function_tt
+     - Fixed: halving to 1 ns moved no best code and no swing error by more than 0.27 points (tune at tt, design notes). The field amplitude is 3.72 V for a 4.00 V tuned peak at tt, 0 pF (tune at tt).
+   * - R3-3
+     - VSUP drifted after DONE while the pump's hold capacitor bled.
+     - medium
+     - See R3-12.
+     - swing_error
+     - Fixed with R3-12.
+   * - R3-4
+     - A tune run cost 19 CPU minutes of burst and 10 of window.
+     - high
+     - Window of 7 codes widened only while its edge holds the peak.
+     - CPU times in the README
+     - Open. A tune run costs about 33 CPU minutes in CI (burst 21 to 25, window 7 to 12) with the READY gating, the bank's sleep release and a 30 us settled reading; the burst's cost by block was not measured.
+   * - R3-5
+     - d_cosim dropped output events in modified bursts.
+     - medium
+     - The tune bench checks the code of every search cycle against the
+       comparator's earlier results and fails the run otherwise.
+     - unit tests: a clean search, a dropped code, a flipped result, short and garbled logs
+     - Fixed: every tune run checks its twelve codes (tune bench).
+   * - R3-6
+     - settle_us is bounded by its own 43 us window and 2 us grid.
+     - medium
+     - Final values from a 40 us hold and a crossing on the waveform.
+     - settle_slow, bias_startup
+     - Open (startup_window in the open items).
+   * - R3-7
+     - The offset deck isolates the comparator's inputs after the strobe.
+     - medium
+     - Drive the detector and comparator through the phase cells.
+     - offset rows
+     - Partly: the decision deck does so without mismatch; the mismatch rows still read the offset deck (offset_sequence in the open items).
+   * - R3-8
+     - `make setup` fails on Debian's externally managed Python.
+     - low
+     - pytest from Debian's package or a virtual environment.
+     - a clean-clone run with a plain PATH
+     - Open; the clean-clone CI run used the machine's pyenv Python.
+   * - R3-9
+     - The held value moves 4.06 mV with the carrier phase of the sampling
+       edge.
+     - medium
+     - Larger pull-down with an RC filter.
+     - detector deck at four phases
+     - Open (detector_phase in the open items).
+   * - R3-10
+     - DONE on the twelfth rising edge would cut the bit-0 strobe.
+     - high
+     - Strobe on the twelfth edge, final write and DONE on the next falling
+       edge, then the chain is gated.
+     - done_cycles; logic bench (bit 0)
+     - Kept with the self-timed strobe: done_cycles is 12 (tune runs); the logic bench is not built yet.
+   * - R3-11
+     - The CPU budget does not close with trapezoidal integration.
+     - high
+     - Model inside the tune bench; pre-release time and burst cost cut.
+     - CI wall time; CPU per bench in the README
+     - Open: the CI run took 65 minutes of wall time and 428 CPU minutes (README).
+   * - R3-12
+     - After DONE VCP held VSUP above VRECT and TAP lagged by tens of
+       microseconds, so the swing was read mid-drift.
+     - high
+     - VCP switched onto VRECT while the bank's EN is low; the swing is read
+       30 us after DONE and the move of VSUP and TAP over the next 4 us is a
+       row of our own.
+     - supply_settled row; bank release deck
+     - Partly: VSUP settles within 0.7 to 1.2 us of EN falling (bank release deck, tt, ss, ff), but TAP takes 32 us at tt and more at ss, and supply_settled reads 10.7 mV at ss, 10 pF (CI run; tap_settling in the open items).
+   * - R3-13
+     - At ss a NAND of the output inverters fires READY during the common-mode
+       rise.
+     - medium
+     - READY from split detectors that conduct only when the two sides differ
+       by a threshold, then a margin inverter.
+     - at ss, a 0.4 V step on C_A at READY leaves a 1 mV decision unchanged
+     - Fixed: the comparator deck's 0.4 V step on C_A at READY leaves the +1 mV and -1 mV decisions unchanged at tt, ss and ff, with READY 6.6 to 13.6 ns after the strobe.
+   * - R3-14
+     - A layout key on cap_bank would compare the array with a schematic
+       that also holds the driver.
+     - medium
+     - Split cap_bank into cap_array and bank_driver before drawing.
+     - LVS of cap_array
+     - Open: the bank is not drawn yet.
