@@ -26,7 +26,7 @@ README for how each was made).
        both samples see the unloaded tank; the last final code stays applied
        through the warm-up.
      - tune rows at 10 pF; a burst that starts the search with VRECT low
-     - Fixed at tt and ss. The 10 pF bursts start the search with VRECT at 1.81 V (tt) and 0.93 V (ss), below the 2.0 V of the case, and end 1 and 0 LSB from the reference. At ff the bursts collapse (open, see code_error).
+     - Fixed at every corner: the 10 pF bursts start the search with VRECT at 1.96 V (tt), 1.41 V (ss) and 2.42 V (ff), below the 2.0 V of the case at tt and ss, and end 1, 0 and 0 LSB from the reference (CI run in the README).
    * - DR2
      - The peak node droops or creeps between carrier crests, and C_B is
        isolated 0.12 carrier period later in phase than C_A, so B reads high
@@ -46,7 +46,7 @@ README for how each was made).
        target 6 mV; the offset bench steps the source at the tank.
      - offset_detector and offset_tank rows; divider gain printed by the
        offset bench
-     - Met: offset_detector -8.8 mV and offset_tank -54.1 mV at 3 sigma over 30 samples (tt); divider gain 0.163.
+     - Met: offset_detector -8.69 mV and offset_tank -53.1 mV at 3 sigma over 30 samples (tt, CI run); divider gain 0.163 to 0.164 (decision deck).
    * - DR4
      - Switch nodes biased towards VRECT put 6.5 V on the 5 V oxide; nodes
        biased at 0 V forward-bias their junctions every cycle.
@@ -72,7 +72,7 @@ README for how each was made).
      - medium
      - The follower's drain opens during reset.
      - active_current row
-     - Fixed in the detector: the burst draws 4.29 uA at tt, of which the front end 3.81 uA (power bench, CI run).
+     - Fixed in the detector: the burst draws 3.40 uA at tt, of which the front end 2.91 uA (power bench, CI run).
    * - DR7
      - The active-current row read a figure of a bench whose logic draws no
        supply current.
@@ -80,7 +80,7 @@ README for how each was made).
      - The row reads power.active_current_ua, from a burst with the logic as
        the kit's transistor cells.
      - active_current row
-     - Fixed: the row reads the power bench, whose logic current (0.48 uA at tt) comes from the kit's transistor cells in a run of their own.
+     - Fixed: the row reads the power bench, whose logic current (0.49 uA at tt) comes from the kit's transistor cells in a run of their own.
    * - DR8
      - Two front ends with transistor logic over a whole burst cost far more
        than the 30-minute aim.
@@ -88,7 +88,7 @@ README for how each was made).
      - Transistor logic only in power and sleep; each long deck timed on a
        short slice and its CPU time recorded.
      - CPU time per bench in the README; CI wall time
-     - Met for now: the clean-clone CI run took 27 minutes of wall time on 8 cores (197 CPU minutes in an earlier whole run), against the 30-minute aim. A tune run costs 12 to 14 minutes, against the 6 budgeted.
+     - Open: the clean-clone CI run took 65 minutes of wall time and 428 CPU minutes on 8 cores, against the 30-minute aim, and a tune run costs about 33 CPU minutes against the 6 budgeted (README).
    * - R2-1
      - Bank drivers powered from VRECT lock a detuned tank: the gates lose
        drive, the bank opens and VRECT stays near zero, so no search can
@@ -98,7 +98,7 @@ README for how each was made).
        pump clocked by the detector reset during bursts.
      - bank deck at VRECT 1.5 V (codes 31 and 32); tune bursts that start at
        code 32 with VRECT falling to 1.6 V
-     - Fixed for the gate drive: with VRECT at 1.5 V codes 31 and 32 give 15.8 and 16.2 pF (bank deck, tt), and the 0 pF bursts start the search with VRECT at 1.75 V (tt) and land at 48. The case itself (VRECT at 0 V after a search at 10 pF) was not run. At ff the bursts still collapse.
+     - Fixed for the gate drive: with VRECT at 1.5 V codes 31 and 32 give 15.8 and 16.2 pF (bank deck, tt), and the 0 pF bursts start the search with VRECT at 1.82 V (tt) and land at 45 for a best code of 46 (CI run). The case itself (VRECT at 0 V after a search at 10 pF) was not run. The ff bursts no longer collapse (R3-1).
    * - R2-2
      - The RECT_HOLD switch's driver sat on the rectifier's internal node,
        which falls to about 1 V twice a cycle, so the switch conducted from
