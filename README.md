@@ -27,15 +27,12 @@ when the trial swing is not smaller. The search takes 12 clock cycles of the
 ## Results
 
 All figures are from schematic runs (no block is drawn yet), made by `.ci/run`
-on a clean clone of commit e2c5bca with an empty HOME. Its `signoff run
-signoff/gistank_tuner.toml` took 65 minutes of wall time and 428 CPU minutes
-on 8 cores, with three to six other runs beside it for most of that time. The
-list of open items in that commit was written before the run, so the run
-ended in SIGNOFF FAIL on three items of that list alone: supply_settled failed
-without an open item, and code_error and best_code_range had open items
-although nothing failed under them. The list was then set from the run's
-figures; since then only comments, a block deck and the tune bench's time-out
-have changed. Margins are to the limit, at the worst corner and offset.
+on a clean clone of commit 0e679ad with HOME unset and nothing else running.
+Its `signoff run signoff/gistank_tuner.toml` ended in SIGNOFF OPEN after 52
+minutes of wall time and 378 CPU minutes on 8 cores, and every row it failed is
+on the list of open items. An earlier clean-clone run of commit e2c5bca, with
+the same circuits and benches, gave identical figures. Margins are to the
+limit, at the worst corner and offset.
 
 | Row | Limit | Value | Corner | Margin | State |
 |---|---|---|---|---|---|
@@ -76,9 +73,9 @@ after DONE (3.95 V against 3.77 V at tt, 10 pF, code 19), while the best
 codes agree. We have not found why. The bank's TAP is also still settling
 30 us after DONE (10.7 mV over the next 4 us at ss, 10 pF).
 
-CI misses its 30-minute aim by about half an hour. The nine tune runs take
-about 300 of the 428 CPU minutes, and the last of them starts only when one
-of the first eight slots frees up, so a CI run takes about an hour.
+CI misses its 30-minute aim by about 22 minutes. The nine tune runs take
+about 200 of the 378 CPU minutes, and the last of them starts only when one of
+the first eight slots frees up, so a CI run takes about 52 minutes.
 
 ## Running it
 
@@ -112,7 +109,7 @@ On a fresh machine of the chip kind, from the repository's root:
 
 | Bench | Kind | What it runs | Figures | CPU a run | Time-out |
 |---|---|---|---|---|---|
-| tune | command (`scripts/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 7 codes around the final code (widened while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv | about 33 min (burst 21 to 25, window 7 to 12) | 60 min |
+| tune | command (`scripts/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 7 codes around the final code (widened while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv | about 22 min (burst 15 to 16, window 5 to 10) | 60 min |
 | power | command (`scripts/power_bench.py`) | the macro over a burst with the RTL logic for the front end's current, and the logic alone as the kit's transistor cells for the logic's | active_current_ua | about 18 min for each of its two runs, side by side | 60 min |
 | sleep | command (`scripts/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | about 10 min (logic) and 4 min (front end) | 40 min |
 | startup | deck | PD release with the field on, the bias cell's own supply metered | settle_us | about 8 min | 40 min |
@@ -125,8 +122,9 @@ Block decks that no row reads yet: `bias.sp`, `comparator.sp` (decision
 time, READY, offset, and a 0.4 V step on C_A at READY at two common modes),
 `detector.sp` (the four-phase case of the design review) and
 `bank_release.sp` (VSUP and TAP after a burst, and the pump's wake from a
-collapsed VRECT). The CPU times are those of the CI run above, in which
-eight to fourteen runs shared the eight cores, one thread each.
+collapsed VRECT). The CPU times are those of the two CI runs above, one
+thread a run; the earlier run, with other runs beside it, took up to 33 CPU
+minutes a tune run, and the tune time-out is twice that.
 
 The tune bench is a command bench because d_cosim cannot start twice in one
 ngspice process, and a stepped sweep on one transient reads the wrong swing
