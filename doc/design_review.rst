@@ -88,7 +88,7 @@ README for how each was made).
      - Transistor logic only in power and sleep; each long deck timed on a
        short slice and its CPU time recorded.
      - CPU time per bench in the README; CI wall time
-     - Open: the clean-clone CI run took 65 minutes of wall time and 428 CPU minutes on 8 cores, against the 30-minute aim, and a tune run costs about 33 CPU minutes against the 6 budgeted (README).
+     - Open: the clean-clone CI run of 0e679ad took 52 minutes of wall time and 378 CPU minutes on 8 cores, against the 30-minute aim, and a tune run costs about 22 CPU minutes against the 6 budgeted (README).
    * - R2-1
      - Bank drivers powered from VRECT lock a detuned tank: the gates lose
        drive, the bank opens and VRECT stays near zero, so no search can
@@ -191,7 +191,7 @@ README for how each was made).
      - high
      - Model inside the tune bench; pre-release time and burst cost cut.
      - CI wall time; CPU per bench in the README
-     - Open: the CI run took 65 minutes of wall time and 428 CPU minutes (README).
+     - Open: the clean-clone CI run of 0e679ad took 52 minutes of wall time and 378 CPU minutes (README).
    * - R3-12
      - After DONE VCP held VSUP above VRECT and TAP lagged by tens of
        microseconds, so the swing was read mid-drift.
