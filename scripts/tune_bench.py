@@ -95,11 +95,9 @@ def tune_figures(final_code, tuned_swing, swings):
     """
     if not swings:
         raise BenchError("no swing in the window")
-    best_code = max(sorted(swings), key=lambda code: swings[code])
-    low, high = min(swings), max(swings)
-    bounded = (best_code != low or low == 0) and (best_code != high or high == LAST_CODE)
-    if not bounded:
+    if widening(swings):
         return None
+    best_code = max(sorted(swings), key=lambda code: swings[code])
     best_swing = swings[best_code]
     if best_swing <= 0:
         raise BenchError(f"swing of {best_swing} V at code {best_code}")
@@ -214,8 +212,9 @@ def main():
         # d_cosim has been seen to drop output events, so every applied code is checked
         codes, results = search_sequence(burst, vdd)
         print("search codes " + " ".join(str(code) for code in codes))
-        if applied_codes(codes, results) != final:
-            raise BenchError(f"final code {final}, the decisions call for {applied_codes(codes, results)}")
+        decided = applied_codes(codes, results)
+        if decided != final:
+            raise BenchError(f"final code {final}, the decisions call for {decided}")
         # A row of our own holds this within 10 mV, so that the swings are read settled
         print(f"supply_drift_mv = {1e3 * settled_supplies(burst):.6g}")
 

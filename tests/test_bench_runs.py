@@ -44,13 +44,18 @@ def run_bench(tmp_path, script, answers, args=(), vdd="1.8"):
                           capture_output=True, text=True, env=env)
 
 
+def window_peaking_at(peak, codes):
+    """Window swings for the stand-in ngspice, by code."""
+    return {str(code): 3.85 - 0.01 * (code - peak) ** 2 for code in codes}
+
+
 def figures(output):
     pairs = [line.split(" = ") for line in output.splitlines() if " = " in line]
     return {name: float(value) for name, value in pairs}
 
 
 def test_tune_bench_end_to_end(tmp_path):
-    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46)}
+    window = window_peaking_at(42, range(35, 46))
     result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
@@ -63,7 +68,7 @@ def test_tune_bench_end_to_end(tmp_path):
 
 
 def test_tune_bench_widens_the_window_to_the_peak(tmp_path):
-    window = {str(code): 3.85 - 0.01 * (code - 46) ** 2 for code in range(30, 55)}
+    window = window_peaking_at(46, range(30, 55))
     result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
@@ -76,7 +81,7 @@ def test_tune_bench_widens_the_window_to_the_peak(tmp_path):
 
 
 def test_tune_bench_fails_on_a_dropped_code(tmp_path):
-    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46)}
+    window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("\n".join(search_lines(40)), "\n".join(search_lines(40, dropped=7)))
     result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
     assert result.returncode == 1
@@ -84,7 +89,7 @@ def test_tune_bench_fails_on_a_dropped_code(tmp_path):
 
 
 def test_tune_bench_prints_the_supply_drift(tmp_path):
-    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46)}
+    window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("tap_read = 0.998", "tap_read = 0.95")
     result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
     assert result.returncode == 0, result.stderr
@@ -92,7 +97,7 @@ def test_tune_bench_prints_the_supply_drift(tmp_path):
 
 
 def test_tune_bench_fails_without_a_supply_reading(tmp_path):
-    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46)}
+    window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("tap_read = 0.998", "tap_read = 0.9.8")
     result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
     assert result.returncode == 1
@@ -100,7 +105,7 @@ def test_tune_bench_fails_without_a_supply_reading(tmp_path):
 
 
 def test_tune_bench_fails_on_a_missing_swing(tmp_path):
-    window = {str(code): 3.85 - 0.01 * (code - 42) ** 2 for code in range(35, 46) if code != 40}
+    window = window_peaking_at(42, [code for code in range(35, 46) if code != 40])
     result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
     assert result.returncode == 1
     assert "swing_40" in result.stderr
