@@ -1,4 +1,5 @@
 * cap_bank: capacitance per code at 13.56 MHz, switch stress with a 4 V tank, and code steps at low VRECT
+.include $ROOT/circuits/cap_bank.spice
 
 .param freq = 13.56meg
 .param vpk = 4.0
@@ -100,16 +101,16 @@ let nodemin = 100
 let runs = 0
 foreach pattern 42 21
   alter vcode dc = $pattern
-  save v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3) v(xdut.x4) v(xdut.x5) v(xdut.y0) v(xdut.y1) v(xdut.y2) v(xdut.y3) v(xdut.y4) v(xdut.y5)
+  save v(xdut.xarray.g0) v(xdut.xarray.g1) v(xdut.xarray.g2) v(xdut.xarray.g3) v(xdut.xarray.g4) v(xdut.xarray.g5) v(xdut.xarray.x0) v(xdut.xarray.x1) v(xdut.xarray.x2) v(xdut.xarray.x3) v(xdut.xarray.x4) v(xdut.xarray.x5) v(xdut.xarray.y0) v(xdut.xarray.y1) v(xdut.xarray.y2) v(xdut.xarray.y3) v(xdut.xarray.y4) v(xdut.xarray.y5)
   tran 0.2n 300n 0 0.2n
   set tranplot = $curplot
   let points = length(time)
   let bit = 0
   while bit < 6
-    let gx = vecmax(abs(v(xdut.g$&bit) - v(xdut.x$&bit)))
-    let gy = vecmax(abs(v(xdut.g$&bit) - v(xdut.y$&bit)))
-    let lo = vecmin(v(xdut.x$&bit))
-    let lo2 = vecmin(v(xdut.y$&bit))
+    let gx = vecmax(abs(v(xdut.xarray.g$&bit) - v(xdut.xarray.x$&bit)))
+    let gy = vecmax(abs(v(xdut.xarray.g$&bit) - v(xdut.xarray.y$&bit)))
+    let lo = vecmin(v(xdut.xarray.x$&bit))
+    let lo2 = vecmin(v(xdut.xarray.y$&bit))
     setplot $keep
     let oxide = max(oxide, max({$tranplot}.gx, {$tranplot}.gy))
     let nodemin = min(nodemin, min({$tranplot}.lo, {$tranplot}.lo2))
@@ -138,7 +139,7 @@ set vpeak_low = 2.2
 alter vcode dc = 32
 alter vrs dc = $vrect_low
 alter vpeak dc = $vpeak_low
-save v(xdut.vsup) i(vla) i(vlb)
+save v(xdut.xdriver.vsup) i(vla) i(vlb)
 tran 0.5n 23.8u 0 1n
 set tranplot = $curplot
 let idq = (i(vlb) - i(vla))/2*cos(2*pi*13.56e6*time)
@@ -147,7 +148,7 @@ let end31 = 20.8e-6 + window
 let end32 = 22.8e-6 + window
 meas tran q31 integ idq from=20.8u to=$&end31
 meas tran q32 integ idq from=22.8u to=$&end32
-meas tran vsup_at find v(xdut.vsup) at=19.99u
+meas tran vsup_at find v(xdut.xdriver.vsup) at=19.99u
 let wfreq = 2*pi*13.56e6
 let c31 = 2*q31/window/(wfreq*$vpeak_low)*1e12
 let c32 = 2*q32/window/(wfreq*$vpeak_low)*1e12

@@ -1,4 +1,5 @@
 * cap_bank: VSUP and TAP after a burst ends, and the pump's wake from a collapsed VRECT
+.include $ROOT/circuits/cap_bank.spice
 
 .param freq = 13.56meg
 .param vclamp = 0.2
@@ -53,7 +54,7 @@ set num_threads=1
 let t_off = 20.01e-6
 let t_end = t_off + 60e-6
 let tstep = 1/13.56e6/148
-save v(xdut.vsup) v(xdut.tap) v(xdut.vcp) v(vrect) v(xdut.x4) v(xdut.y4) vmeter#branch
+save v(xdut.xdriver.vsup) v(xdut.tap) v(xdut.xdriver.vcp) v(vrect) v(xdut.xarray.x4) v(xdut.xarray.y4) vmeter#branch
 tran $&tstep $&t_end 0 2n
 set tplot = $curplot
 let t_off = 20.01e-6
@@ -65,20 +66,20 @@ let vcp_b = -1
 let idd_s = -1
 let x4_min = 10
 let y4_min = 10
-meas tran vcp_b avg v(xdut.vcp) from=$&t_burst to=$&t_off
+meas tran vcp_b avg v(xdut.xdriver.vcp) from=$&t_burst to=$&t_off
 meas tran idd_s avg vmeter#branch from=$&t_from to=$&t_end
 * bit 4 is off: its nodes swing furthest below TAP
-meas tran x4_min min v(xdut.x4) from=$&t_from to=$&t_end
-meas tran y4_min min v(xdut.y4) from=$&t_from to=$&t_end
+meas tran x4_min min v(xdut.xarray.x4) from=$&t_from to=$&t_end
+meas tran y4_min min v(xdut.xarray.y4) from=$&t_from to=$&t_end
 let points = length(time)
 let idd_na = 1e9*idd_s
 let node_min = min(x4_min, y4_min)
-linearize v(xdut.vsup) v(xdut.tap) v(vrect)
+linearize v(xdut.xdriver.vsup) v(xdut.tap) v(vrect)
 let last = length(time) - 1
 let dt = time[1]
 let t_off = {$tplot}.t_off
 let first = floor(t_off/dt) + 1
-let vsup_f = mean(v(xdut.vsup)[last - 13*148 + 1, last])
+let vsup_f = mean(v(xdut.xdriver.vsup)[last - 13*148 + 1, last])
 let tap_f = mean(v(xdut.tap)[last - 13*148 + 1, last])
 * TAP's drift over the last 10 us shows whether its reference is final
 let back = floor(10e-6/dt)
@@ -95,7 +96,7 @@ let hi = last
 let vsup_out = 0
 let tap_out = 0
 while hi - 148 >= first & (vsup_out = 0 | tap_out = 0)
-  let vsup_w = mean(v(xdut.vsup)[hi - 147, hi])
+  let vsup_w = mean(v(xdut.xdriver.vsup)[hi - 147, hi])
   let tap_w = mean(v(xdut.tap)[hi - 147, hi])
   if vsup_out = 0 & abs(vsup_w - vsup_f) > 0.01
     let vsup_out = time[hi]
@@ -137,12 +138,12 @@ end
 alter vmode dc = 1
 alter vrs dc = 0
 alter vpeak dc = 0.4
-save v(xdut.vcp) vmeter#branch
+save v(xdut.xdriver.vcp) vmeter#branch
 tran 0.5n 14u 0 2n
 let t_w = -1
 let idd_w = 1
 * a failed meas leaves the 1 A
-meas tran t_w when v(xdut.vcp)=3 rise=1
+meas tran t_w when v(xdut.xdriver.vcp)=3 rise=1
 meas tran idd_w avg vmeter#branch from=2u to=4u
 let idd_low_na = 1e9*idd_w
 let points = length(time)

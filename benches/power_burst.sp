@@ -1,5 +1,6 @@
 * power burst: the macro from power-up, with the front end and the logic on supplies metered apart
 .include $ROOT/benches/field.spice
+.include $ROOT/circuits/cap_bank.spice
 .include $ROOT/circuits/tuner_front.spice
 .model tuner_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tuner_search.vvp"]
 

@@ -2,6 +2,7 @@ startup: bias and detector settling after PD release, field on
 .include $ROOT/benches/field.spice
 .include $ROOT/benches/tuner_logic_cosim.spice
 .include $ROOT/build/logic/tuner_phase.spice
+.include $ROOT/circuits/cap_bank.spice
 .model tuner_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tuner_search.vvp"]
 
 * The macro's two levels are wired here by hand so that the bias cell's own

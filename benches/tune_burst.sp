@@ -2,6 +2,7 @@
 .include $ROOT/benches/field.spice
 .include $ROOT/benches/tuner_logic_cosim.spice
 .include $ROOT/build/logic/tuner_phase.spice
+.include $ROOT/circuits/cap_bank.spice
 .include $ROOT/circuits/tuner_front.spice
 .include $ROOT/circuits/gistank_tuner.spice
 .model tuner_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tuner_search.vvp"]

@@ -1,5 +1,6 @@
 * tune window: a front end held at one code, started where the tuned burst left its slow nodes
 .include $ROOT/benches/field.spice
+.include $ROOT/circuits/cap_bank.spice
 .include $ROOT/circuits/tuner_front.spice
 
 .param code=0

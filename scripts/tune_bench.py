@@ -28,8 +28,8 @@ AVERAGE = 4 / 13.56e6
 
 # Nodes that settle over tens of microseconds: the window starts from the
 # burst's values so that it differs from the tuned macro in its code alone.
-SLOW_NODES = ["vrect"] + [f"xbank.{node}" for node in
-                          ["tap", "tap1", "vsup", "vcp"] + [f"{side}{bit}" for side in "xy" for bit in range(6)]]
+SLOW_NODES = (["vrect", "xbank.tap"] + [f"xbank.xdriver.{node}" for node in ["tap1", "vsup", "vcp"]]
+              + [f"xbank.xarray.{side}{bit}" for side in "xy" for bit in range(6)])
 
 
 def final_code(levels, vdd):
@@ -112,7 +112,7 @@ def tune_figures(final_code, tuned_swing, swings):
 def burst_control(vdd):
     half = vdd / 2
     pins = [f"c{bit}" for bit in range(6)]
-    supplies = [dut_node("xbank.vsup"), dut_node("xbank.tap")]
+    supplies = [dut_node("xbank.xdriver.vsup"), dut_node("xbank.tap")]
     saved = ["la", "lb", "done", "xdut.rect_hold", "xdut.result"] + pins + [dut_node(node) for node in SLOW_NODES]
     lines = [".control", "set num_threads=1", "save " + " ".join(saved),
              f"tran 2n {SETTLE + 76e-6:.6g} 0 2n",
