@@ -4,6 +4,8 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 RTL := rtl/tuner_search.sv rtl/tuner_phase.sv rtl/tuner_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# The first Python on PATH that has pytest; Debian's once setup has run
+PYTEST := $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -m pytest --version >/dev/null 2>&1 && { echo $$p -m pytest; break; }; done)
 LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice
 
 .PHONY: all setup logic burst unit test signoff clean
@@ -35,7 +37,8 @@ burst: logic
 	signoff sim signoff/gistank_tuner.toml tune --corner tt
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	@test -n "$(PYTEST)" || { echo "unit: no Python with pytest; run make setup" >&2; exit 1; }
+	$(PYTEST) -q tests
 
 signoff: logic
 	@for config in $(SIGNOFF_CONFIGS); do \

@@ -3,15 +3,14 @@
 set -euo pipefail
 
 missing=""
-for package in make python3 python3-pip; do
+# pytest from Debian: its pip refuses to install into the system Python
+for package in make python3 python3-pytest; do
   dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
 done
 if [ -n "$missing" ]; then
   apt-get update
   apt-get install -y --no-install-recommends $missing
 fi
-
-python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 
 # Tools of the machine image, which no registry serves; a missing one fails here
 for tool in signoff ngspice iverilog vvp yosys; do
