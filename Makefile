@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RTL := rtl/tuner_search.sv rtl/tuner_phase.sv rtl/tuner_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
@@ -8,7 +9,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTEST := $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -m pytest --version >/dev/null 2>&1 && { echo $$p -m pytest; break; }; done)
 LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice
 
-.PHONY: all setup logic burst unit test signoff clean
+.PHONY: all setup logic layout layout-png burst unit test signoff clean
 
 all: logic
 
@@ -32,6 +33,20 @@ build/logic/tuner_phase.spice: build/logic/tuner_phase.json scripts/netlist_spic
 build/logic/tuner_logic_cells.spice: build/logic/tuner_logic.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< --top tuner_logic --cells $(CELL_SPICE) --out $@
 
+layout: build/layout/cap_array.gds
+
+build/layout:
+	mkdir -p $@
+
+build/layout/cap_array.gds: layout/cap_array.tcl | build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cap_array.tcl </dev/null >build/layout/cap_array.log 2>&1 || { tail -20 build/layout/cap_array.log; exit 1; }
+	@test -s $@
+
+layout-png: doc/cap_array.png
+
+doc/cap_array.png: build/layout/cap_array.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # One tuning burst at the typical corner, 0, 5 and 10 pF
 burst: logic
 	signoff sim signoff/gistank_tuner.toml tune --corner tt
@@ -40,7 +55,7 @@ unit:
 	@test -n "$(PYTEST)" || { echo "unit: no Python with pytest; run make setup" >&2; exit 1; }
 	$(PYTEST) -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -192,25 +192,7 @@ XRG3 D3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRG4 D4 G4 VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRG5 D5 G5 VSS sky130_fd_pr__res_high_po_0p35 l=50
 
-* Estimated wire loads, 4 fF a unit on the switch nodes; they go when
-* the extracted layout is simulated
-CWX0 X0 VSS 4f
-CWY0 Y0 VSS 4f
-CWX1 X1 VSS 8f
-CWY1 Y1 VSS 8f
-CWX2 X2 VSS 16f
-CWY2 Y2 VSS 16f
-CWX3 X3 VSS 32f
-CWY3 Y3 VSS 32f
-CWX4 X4 VSS 64f
-CWY4 Y4 VSS 64f
-CWX5 X5 VSS 128f
-CWY5 Y5 VSS 128f
-CWG0 G0 VSS 5f
-CWG1 G1 VSS 8f
-CWG2 G2 VSS 12f
-CWG3 G3 VSS 20f
-CWG4 G4 VSS 35f
-CWG5 G5 VSS 60f
+* No wire-load estimates: the extracted layout carries the wiring, and LVS
+* refuses ideal capacitors
 
 .ends cap_array

@@ -169,9 +169,9 @@ README for how each was made).
    * - R3-8
      - `make setup` fails on Debian's externally managed Python.
      - low
-     - pytest from Debian's package or a virtual environment.
-     - a clean-clone run with a plain PATH
-     - Open; the clean-clone CI run used the machine's pyenv Python.
+     - pytest from Debian's package (python3-pytest).
+     - `make setup unit` with a plain PATH
+     - Fixed: `make setup` installs Debian's python3-pytest and the unit target takes the first Python that has pytest; with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, `make setup unit` passed 49 tests on /usr/bin/python3.
    * - R3-9
      - The held value moves 4.06 mV with the carrier phase of the sampling
        edge.

@@ -13,7 +13,7 @@ if [ -n "$missing" ]; then
 fi
 
 # Tools of the machine image, which no registry serves; a missing one fails here
-for tool in signoff ngspice iverilog vvp yosys; do
+for tool in signoff ngspice iverilog vvp yosys magic klayout; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
