@@ -8,7 +8,6 @@
 .model tuner_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tuner_search.vvp"]
 
 .param release=20u
-.param vrect_start=3
 
 * supply ramp, clock and power-down
 vsup vdd_s 0 PWL(0 0 5u {vdd})

@@ -177,6 +177,9 @@ CWKB PKB VSS 10f
 CWEB ENB VSS 3f
 CWK1 NK1 VSS 1f
 CWK2 NK2 VSS 1f
+* Without a load this stack node takes the quasi-static channel charge of
+* both L=20 gates and swings to -10 V on a PUMP edge in ngspice.
+CWBK NBK1 VSS 5f
 CWRB GRB VSS 3f
 CWRL GREL VSS 3f
 CWR SELR VSS 3f

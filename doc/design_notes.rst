@@ -62,6 +62,25 @@ TAP settles slowly after a burst (open)
    14 us at tt but cost 0.3 V of VCP in a burst and the wake from a
    collapsed VRECT, so it was not taken.
 
+Pump-leg stack node
+   NBK1, between the two L=20 PMOS of the selector comparator's PUMP leg,
+   had no estimated wire load, so each PUMP edge gave it the quasi-static
+   channel charge of both gates: -7.5 V in a normal burst, and -10 V (tt)
+   and -14.7 V (ff) in the bank deck, whatever the time step. With a 5 fF
+   estimate, as its neighbours have, it stays above 0.82 V (tt) and 0.66 V
+   (ff), and no bank figure moves. The driver is not drawn yet, so the load
+   is still an estimate.
+
+Bit lines coupled at minimum spacing
+   In the drawn array the first bit lines ran at the 1.6 um minimum spacing
+   and neighbouring stripes coupled 90 to 115 fF, which gave an extracted
+   DNL of 0.25 LSB. Stripes 6.4 um apart bring it to 0.17 LSB at every
+   corner (array deck, extracted). Most of what is left is each bit's fixed
+   wiring to substrate on its bus and on the stripes outside the plates:
+   with those capacitances deleted from the extracted netlist the DNL reads
+   0.085 LSB. Shorter buses are the next lever; moving them onto LA made it
+   worse (0.34 LSB).
+
 Detector and bias
 -----------------
 
@@ -204,12 +223,39 @@ Reference front end disagrees with the tuned macro
 
 Reference reads more swing than the macro (open)
    With the window started from averaged slow nodes, the reference front end
-   held at the macro's final code reads 2 to 5 % more swing than the macro
-   itself 30 us after DONE: 3.95 V against 3.77 V at tt, 10 pF, code 19, and
-   4.02 V against 3.93 V at tt, 0 pF, code 45 (CI run in the README). The
-   best codes still agree within 1 LSB, but swing_error misses at tt, 5 and
-   10 pF and at ff, 10 pF. We have not found the cause; TAP, still settling
-   after DONE, is one candidate.
+   held at the macro's final code read 2 to 5 % more swing than the macro
+   itself 30 us after DONE: 3.95 V against 3.77 V at tt, 10 pF, code 19, on
+   the schematic array (CI run of 0e679ad). The cause is TAP. With TAP near
+   VSUP/3 the off switch nodes' negative crests reach -0.45 V, their
+   junctions conduct, and the tank swing follows TAP by about 0.8 V for each
+   volt. Held at the macro's TAP of 1.146 V, the reference reads 3.769 V at
+   code 19, the macro's own 3.770 V; held at 1.40 V it reads 3.966 V. Left
+   free, the reference's TAP rises from 1.146 V to 1.40 V within 12 us while
+   its tank rings up from rest, and the macro's TAP falls slowly; neither
+   swing settles within our runs (macro 3.885, 3.817 and 3.770 V at DONE +
+   10, 20 and 30 us; reference 3.960, 3.945 and 3.870 V after 12, 24 and
+   36 us). Three attempts, all `signoff sim ... tune --corner tt` at 10 pF
+   or the same window deck in plain ngspice from that run's states:
+
+   1. The window also started from the rectifier's VSEL and VINT, the
+      detector's divider, follower and bias nodes, and the bank's gates and
+      gate drives (38 slow nodes): 3.961 V at code 19 against 3.960 V
+      before, so none of them matters.
+   2. TAP held at the macro's value for the first 2 us of the window, then
+      released: it still jumps to 1.24 V within 1 us and the reference reads
+      3.859 V after 12 us and 3.788 V after 24 us at code 19 (best 3.793 V
+      at code 20), 0.6 % above the macro at 24 us but at twice the window's
+      cost, and with a hold that we cannot justify from the circuit. Not
+      taken.
+   3. The divider changed to two L=8 diodes, so that TAP sits at VSUP/2 and
+      the off nodes stay above ground (bank deck: lowest node 0.64 V, oxide
+      4.35 V, unit Q 274). The tank collapsed after DONE at every offset
+      (VRECT 0.54 V and a 0.98 V swing at 0 pF): with the gates on VSUP =
+      VRECT and the sources at VRECT/2, body effect turns the on switches
+      off as soon as VRECT sags. Not taken.
+
+   The row stays open. A fix needs the switch nodes biased by bit, an off
+   bit's nodes high and an on bit's low, which changes the drawn array.
 
 Integration step of the tank decks
    With trapezoidal integration at a 2 ns maximum step and nothing else
@@ -275,3 +321,59 @@ Bench time-outs under load
    Nine tune runs, the power bench and a helper's runs on eight cores
    timed out at 30 minutes of wall time after 14 CPU minutes each. The
    bench time-outs are now at least twice the CPU time of a run.
+
+Startup settling read inside its own window
+   settle_us compared each warm-up sample with the one at 43 us on the 2 us
+   clock grid and averaged the bias current per clock period, so it read 13
+   to 19 us whatever the circuit did: a bias cell slowed by 7 pF on VBN,
+   which settles at 26 us, read 21 us. The startup deck now gives the search
+   logic no clock edges once it is in warm-up, so the code and the warm-up
+   phases hold for 40 us after PD release; it takes final values from the
+   end of that hold and reads the last time the detector's held value
+   leaves 1 mV, and the one-period mean of the bias current 1 %, of them.
+   When either is still moving at the end it prints no settle_us. With
+   bands of 5 mV and 2 %, and a clock of 27 carrier periods (502 kHz) that
+   stops the held value's phase sawtooth from beating through the window,
+   the same deck read 8.5 us at ss and 14.9 us at ff (schematic array), and
+   none at tt, where the held value still fell 3 mV over the last three
+   periods as the bank's TAP settled after EN rose (1.45 V to 1.19 V).
+
+Crossings and wake-up
+---------------------
+
+Corner crossings (schematic)
+   We ran the block decks at three crossings outside the specification's
+   corners: ff transistors at 1.62 V and 85 C with low resistors and
+   capacitors (x1), ss transistors with low resistors and capacitors at
+   1.62 V and 0 C (x2), and ff transistors with high resistors and
+   capacitors at 1.98 V and 85 C (x3). No block stopped working and no row
+   was missed. The comparator has no resistor or capacitor, so x2 and x3
+   repeat ss and ff.
+
+   ===================  ==========  ======  ======  ======  ======  ======  ======
+   Figure               Limit       tt      ss      ff      x1      x2      x3
+   ===================  ==========  ======  ======  ======  ======  ======  ======
+   bank.dnl_lsb         0.5         0.041   0.045   0.036   0.036   0.039   0.042
+   bank.vsup_v          (1.5 V)     3.33    3.10    3.54    3.01    3.07    3.59
+   bank.q63                         465     431     458     459     551     358
+   rect hold_leak_ua    1           0.0036  0.0031  0.0066  0.0066  0.0032  0.0058
+   det held_diff_mv     (0.5)       -0.86   -1.34   0.00    +0.02   -1.12   -0.16
+   cmp tdec_ns                      6.5     11.7    5.1     7.6     11.7    5.1
+   cmp ivdd_ua                      0.224   0.123   0.455   0.311   0.123   0.455
+   bias settle_us                   3.2     3.7     4.0     5.1     3.8     3.9
+   bias ipd_na                      0.038   0.039   0.091   0.079   0.032   0.093
+   decision offset mV   +-2         -0.41   -1.45   +0.17   +0.17   -0.98   -1.10
+   ===================  ==========  ======  ======  ======  ======  ======  ======
+
+Wake from a collapsed VRECT
+   At tt with 0 pF, the bank holding code 19 (the 10 pF result) and VRECT
+   at 0 V, the pump lifts VSUP to 3 V within 10 us of PD release, well
+   before the search. The search then runs the same twelve codes as a
+   normal burst and ends at 45 against a best code of 46, with a swing
+   error of 2.2 %. VRECT stays near 0 V through the warm-up, because code
+   19 gives only 1.5 V of swing, and it reaches 2.8 V at DONE. TAP is
+   still settling 30 us after DONE, and supply_drift reads 11.5 mV. The
+   bench's ideal 10 uA load pulls a collapsed VRECT to -0.70 V, until the
+   VRECT wells conduct; a load that stops at 0 V keeps it at 0 V. We set
+   the held code with a bench-only wrapper, because the search writes the
+   final code only at the end of a search.

@@ -215,4 +215,4 @@ README for how each was made).
      - medium
      - Split cap_bank into cap_array and bank_driver before drawing.
      - LVS of cap_array
-     - Open: the bank is not drawn yet.
+     - Fixed: cap_array (63 unit instances a side, the six switch groups, node-bias and gate resistors) is drawn by layout/cap_array.tcl and matches its schematic in LVS (`signoff run signoff/cap_array.toml`: SIGNOFF PASS, 152 devices, 10 ports); bank_driver stays a schematic, and the macro's benches simulate the extracted array beside it.

@@ -97,13 +97,14 @@ On a fresh machine of the chip kind, from the repository's root:
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit for each block, `tuner_front.spice` (the five blocks wired) and `gistank_tuner.spice` (front end and logic) |
+| `circuits/` | one hand-written SPICE subcircuit for each block; the bank is two leaf cells, `cap_array.spice` (units, switches and their resistors) and `bank_driver.spice`, wired by `cap_bank.spice`; `tuner_front.spice` (the five blocks wired) and `gistank_tuner.spice` (front end and logic) |
+| `layout/` | `cap_array.tcl`, the Magic script that draws the bank's array from the kit's device generators (`make layout`) |
 | `rtl/` | the search logic in SystemVerilog (`tuner_search.sv`), its phase gating in kit cells (`tuner_phase.sv`), the top (`tuner_logic.sv`) and the d_cosim wrapper |
 | `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`) and the logic as RTL in d_cosim (`tuner_logic_cosim.spice`) |
 | `scripts/` | Yosys synthesis, the netlist writer for the kit's SPICE cells, the tune bench's runner, set-up |
-| `signoff/` | the configuration, the exact copy of the locked limits, and the open items |
-| `tests/` | unit tests of our own scripts and of the search logic; inputs in `tests/cases/` |
-| `doc/` | design review, design notes |
+| `signoff/` | the macro's configuration, the exact copy of the locked limits, the array's configuration (`cap_array.toml`, kind analog) and the open items |
+| `tests/` | unit tests of our own scripts and of the search logic; inputs and the planted faults' patches in `tests/cases/` |
+| `doc/` | design review, design notes, the array's layout (`cap_array.png`, made by `make layout-png`) |
 
 ## Benches
 
@@ -115,7 +116,7 @@ On a fresh machine of the chip kind, from the repository's root:
 | startup | deck | PD release with the field on, the bias cell's own supply metered | settle_us | about 8 min | 40 min |
 | offset | deck | tank, rectifier, bias, detector and comparator; a bisection over the field step between the A and B samples, one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain | about 3 min a sample | 10 min |
 | decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | about 10 min | 25 min |
-| bank | deck | cap_bank alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | under 1 min | 5 min |
+| bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | under 1 min | 5 min |
 | rectifier | deck | the rectifier on the tank, RECT_HOLD toggling at 500 kHz | hold_leak_ua, vrect_v | under 1 min | 5 min |
 
 Block decks that no row reads yet: `bias.sp`, `comparator.sp` (decision
