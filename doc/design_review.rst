@@ -158,8 +158,8 @@ README for how each was made).
      - settle_us is bounded by its own 43 us window and 2 us grid.
      - medium
      - Final values from a 40 us hold and a crossing on the waveform.
-     - settle_slow, bias_startup
-     - Open (startup_window in the open items).
+     - settle_slow, bias_startup; a bias cell slowed by 7 pF on VBN
+     - Fixed in the bench: the startup deck holds the code for 40 us after PD release and reads the last exit from 1 mV (held value) and 1 % (bias current) on the waveform; the slowed bias cell reads 26 us where the old deck read 21 us. With the plan's 1 mV band the held value never settles (3.0 mV over the last three periods at ss: the carrier-phase sawtooth of R3-9 beating with the 500 kHz clock, and TAP), so the deck prints no settle_us and both rows are open; the bias current settles in 9.9 us at ss.
    * - R3-7
      - The offset deck isolates the comparator's inputs after the strobe.
      - medium
@@ -177,8 +177,8 @@ README for how each was made).
        edge.
      - medium
      - Larger pull-down with an RC filter.
-     - detector deck at four phases
-     - Open (detector_phase in the open items).
+     - detector deck at four phases; startup deck
+     - Open (detector_phase in the open items): not changed this round. The startup deck now shows the same sawtooth as a beat of several mV between the 500 kHz clock and the carrier.
    * - R3-10
      - DONE on the twelfth rising edge would cut the bit-0 strobe.
      - high
