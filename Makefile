@@ -48,7 +48,7 @@ doc/cap_array.png: build/layout/cap_array.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # One tuning burst at the typical corner, 0, 5 and 10 pF
-burst: logic
+burst: logic layout
 	signoff sim signoff/gistank_tuner.toml tune --corner tt
 
 unit:

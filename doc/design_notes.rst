@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and the fix
-we made. Figures are from schematic runs at the corner named.
+Failures met while building the macro, each with its cause and the fix we
+made. Figures are from schematic runs at the corner named; a note says so
+where the bank's array was extracted.
 
 Bank and rectifier
 ------------------

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work, a second reading of it found three
 more cases (R2), and a review of the first cut found fourteen (R3). This table
 keeps every finding with the fix taken and the test or run that covers it.
-Status gives the figure of the run named; runs are schematic runs (see the
-README for how each was made).
+Status gives the figure of the run named; runs are schematic runs, with the
+bank's array extracted from the full run of 0db7d24 on (see the README for how
+each was made).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +27,7 @@ README for how each was made).
        both samples see the unloaded tank; the last final code stays applied
        through the warm-up.
      - tune rows at 10 pF; a burst that starts the search with VRECT low
-     - Fixed at every corner: the 10 pF bursts start the search with VRECT at 1.96 V (tt), 1.41 V (ss) and 2.42 V (ff), below the 2.0 V of the case at tt and ss, and end 1, 0 and 0 LSB from the reference (CI run in the README).
+     - Fixed at every corner: the 10 pF bursts start the search with VRECT at 1.96 V (tt), 1.41 V (ss) and 2.42 V (ff), below the 2.0 V of the case at tt and ss, and end 1, 0 and 0 LSB from the reference (CI run of 0e679ad).
    * - DR2
      - The peak node droops or creeps between carrier crests, and C_B is
        isolated 0.12 carrier period later in phase than C_A, so B reads high
@@ -46,7 +47,7 @@ README for how each was made).
        target 6 mV; the offset bench steps the source at the tank.
      - offset_detector and offset_tank rows; divider gain printed by the
        offset bench
-     - Met: offset_detector -8.69 mV and offset_tank -53.1 mV at 3 sigma over 30 samples (tt, CI run); divider gain 0.163 to 0.164 (decision deck).
+     - Met: offset_detector -8.69 mV and offset_tank -53.1 mV at 3 sigma over 30 samples (tt, CI run of 0e679ad; the same in the full run of 0db7d24); divider gain 0.163 to 0.164 (decision deck).
    * - DR4
      - Switch nodes biased towards VRECT put 6.5 V on the 5 V oxide; nodes
        biased at 0 V forward-bias their junctions every cycle.
@@ -72,7 +73,7 @@ README for how each was made).
      - medium
      - The follower's drain opens during reset.
      - active_current row
-     - Fixed in the detector: the burst draws 3.40 uA at tt, of which the front end 2.91 uA (power bench, CI run).
+     - Fixed in the detector: the burst draws 3.40 uA at tt, of which the front end 2.91 uA (power bench, CI run of 0e679ad); 3.51 uA with the extracted array (full run of 0db7d24).
    * - DR7
      - The active-current row read a figure of a bench whose logic draws no
        supply current.
@@ -88,7 +89,7 @@ README for how each was made).
      - Transistor logic only in power and sleep; each long deck timed on a
        short slice and its CPU time recorded.
      - CPU time per bench in the README; CI wall time
-     - Open: the clean-clone CI run of 0e679ad took 52 minutes of wall time and 378 CPU minutes on 8 cores, against the 30-minute aim, and a tune run costs about 22 CPU minutes against the 6 budgeted (README).
+     - Open: the clean-clone CI run of 0e679ad took 52 minutes of wall time and 378 CPU minutes on 8 cores, against the 30-minute aim, and a tune run costs about 22 CPU minutes against the 6 budgeted; with the extracted array the full run of 0db7d24 took 76 minutes and 506 CPU minutes, 24 to 55 minutes a tune run (README).
    * - R2-1
      - Bank drivers powered from VRECT lock a detuned tank: the gates lose
        drive, the bank opens and VRECT stays near zero, so no search can
@@ -98,7 +99,7 @@ README for how each was made).
        pump clocked by the detector reset during bursts.
      - bank deck at VRECT 1.5 V (codes 31 and 32); tune bursts that start at
        code 32 with VRECT falling to 1.6 V
-     - Fixed for the gate drive: with VRECT at 1.5 V codes 31 and 32 give 15.8 and 16.2 pF (bank deck, tt), and the 0 pF bursts start the search with VRECT at 1.82 V (tt) and land at 45 for a best code of 46 (CI run). The case itself (VRECT at 0 V after a search at 10 pF) was not run. The ff bursts no longer collapse (R3-1).
+     - Fixed for the gate drive: with VRECT at 1.5 V codes 31 and 32 give 15.8 and 16.2 pF (bank deck, tt), and the 0 pF bursts start the search with VRECT at 1.82 V (tt) and land at 45 for a best code of 46 (CI run of 0e679ad). The case itself (VRECT at 0 V after a search at 10 pF) was not run. The ff bursts no longer collapse (R3-1).
    * - R2-2
      - The RECT_HOLD switch's driver sat on the rectifier's internal node,
        which falls to about 1 V twice a cycle, so the switch conducted from
@@ -126,7 +127,7 @@ README for how each was made).
        the falling edge; the next sample switch and P's reset wait for the
        comparator's READY, with the falling edge as the time-out.
      - decision_error row (decision deck, every corner); tune rows at ff
-     - Fixed: the decision bench flips at -0.41, -1.45 and +0.17 mV at tt, ss and ff, and the ff bursts end at 53, 38 and 24 for best codes 54, 38 and 24 (CI run in the README).
+     - Fixed: the decision bench flips at -0.41, -1.45 and +0.17 mV at tt, ss and ff, and the ff bursts end at 53, 38 and 24 for best codes 54, 38 and 24 (CI run of 0e679ad), and at 47, 32 and 18 for 48, 33 and 19 with the extracted array (full run of 0db7d24).
    * - R3-2
      - Gear integration damped the tank, and the macro and the reference
        were read at different steps.
@@ -146,7 +147,7 @@ README for how each was made).
      - high
      - Window of 7 codes widened only while its edge holds the peak.
      - CPU times in the README
-     - Open. A tune run costs about 33 CPU minutes in CI (burst 21 to 25, window 7 to 12) with the READY gating, the bank's sleep release and a 30 us settled reading; the burst's cost by block was not measured.
+     - Open. With the extracted array a tune run takes 24 to 55 minutes on a full machine (burst 20 to 35, window 5 to 20; full run of 0db7d24 in the README), against 22 to 33 on the schematic array; the burst's cost by block was not measured.
    * - R3-5
      - d_cosim dropped output events in modified bursts.
      - medium
@@ -191,7 +192,7 @@ README for how each was made).
      - high
      - Model inside the tune bench; pre-release time and burst cost cut.
      - CI wall time; CPU per bench in the README
-     - Open: the clean-clone CI run of 0e679ad took 52 minutes of wall time and 378 CPU minutes (README).
+     - Open: with the extracted array the full run took 76 minutes of wall time and 506 CPU minutes (README); the model is not built yet, so its cost inside the tune bench is not known.
    * - R3-12
      - After DONE VCP held VSUP above VRECT and TAP lagged by tens of
        microseconds, so the swing was read mid-drift.
@@ -200,7 +201,7 @@ README for how each was made).
        30 us after DONE and the move of VSUP and TAP over the next 4 us is a
        row of our own.
      - supply_settled row; bank release deck
-     - Partly: VSUP settles within 0.7 to 1.2 us of EN falling (bank release deck, tt, ss, ff), but TAP takes 32 us at tt and more at ss, and supply_settled reads 10.7 mV at ss, 10 pF (CI run; tap_settling in the open items).
+     - Partly: VSUP settles within 0.7 to 1.2 us of EN falling (bank release deck, tt, ss, ff), but VRECT and TAP still move 30 us after DONE, and supply_settled reads 20.3 mV at tt, 10 pF with the extracted array (full run in the README). The swing follows TAP by about 0.8 V a volt because the off switch nodes' junctions conduct; a divider at VSUP/2 collapsed the tank (design notes; tap_settling in the open items).
    * - R3-13
      - At ss a NAND of the output inverters fires READY during the common-mode
        rise.

@@ -26,56 +26,83 @@ when the trial swing is not smaller. The search takes 12 clock cycles of the
 
 ## Results
 
-All figures are from schematic runs (no block is drawn yet), made by `.ci/run`
-on a clean clone of commit 0e679ad with HOME unset and nothing else running.
-Its `signoff run signoff/gistank_tuner.toml` ended in SIGNOFF OPEN after 52
-minutes of wall time and 378 CPU minutes on 8 cores, and every row it failed is
-on the list of open items. An earlier clean-clone run of commit e2c5bca, with
-the same circuits and benches, gave identical figures. Margins are to the
-limit, at the worst corner and offset.
+The bank's capacitor array is drawn (`layout/cap_array.tcl`, picture in
+`doc/cap_array.png`) and every bench of the macro simulates its extraction
+(capacitance only) beside the schematics of the other blocks, the bank's
+driver among them. The figures below come from `signoff run
+signoff/gistank_tuner.toml` in the working tree at commit 0db7d24, whose
+circuits, benches and open items are those of the clean-clone CI run named
+at the end of this section. It ended in SIGNOFF FAIL only because the open
+items for the two startup rows were not yet written; they were added from
+its figures. Values with three entries are at 0, 5 and 10 pF of tank
+offset. Margins are to the limit at the worst corner and offset; a negative
+margin is a miss.
 
-| Row | Limit | Value | Corner | Margin | State |
+| Row | Limit | tt | ss | ff | Margin | State |
+|---|---|---|---|---|---|---|
+| function_tt | at most 2 LSB | 1, 1, 0 | | | 1 LSB | met |
+| code_error | at most 2 LSB | 1, 1, 0 | 0, 0, 0 | 1, 1, 1 | 1 LSB | met |
+| done_cycles | at most 12 | 12, 12, 12 | 12, 12, 12 | 12, 12, 12 | 0 | met |
+| swing_error | at most 3 % | 2.10, 3.82, 2.64 | 2.00, 2.69, 2.75 | 1.42, 3.24, 4.24 | -1.24 % | open |
+| best_code_range | 8 to 58 | 41, 29, 16 | 35, 24, 13 | 48, 33, 19 | 5 codes | met |
+| active_current | at most 10 uA | 3.51 | | | 6.49 uA | met |
+| powerdown_current | at most 1 uA | | | 0.241 | 0.759 uA | met |
+| powerdown_current_stretch | at most 0.2 uA | | | 0.241 | -0.041 uA | stretch, missed |
+| settle_slow | at most 20 us | | none (bias 9.9 us, held value still moving) | | | open |
+| bias_startup | at most 20 us | none (bias 6.8 us) | none (bias 9.9 us) | none (bias 12.2 us) | | open |
+| offset_detector | 3 sigma within 15 mV | -8.69, +7.74 (30 samples) | | | 6.3 mV | met |
+| offset_tank | 3 sigma within 60 mV | -53.1, +47.3 (30 samples) | | | 6.9 mV | met |
+| bank_dnl | at most 0.5 LSB | 0.170 | 0.163 | 0.177 | 0.323 LSB | met (extracted array, driver schematic) |
+| bank_monotonic | 1 | 1 | 1 | 1 | | met |
+| model_code, model_swing, model_fine_sweep | | | | | | not built |
+| logic_bench, logic_reset | | | | | | not built |
+| flow_setup, flow_hold, flow_violations | | | | | | not built |
+| rect_hold_leak (ours) | at most 1 uA | 0.0036 | 0.0031 | 0.0066 | 0.993 uA | met |
+| supply_settled (ours) | at most 10 mV | 9.48, 4.31, 20.27 | 3.10, 4.88, 9.26 | 0.73, 0.65, 0.55 | -10.27 mV | open |
+| decision_error (ours) | within 2 mV | -0.41 | -1.45 | +0.17 | 0.55 mV | met |
+
+The array's own configuration, `signoff run signoff/cap_array.toml`, ends in
+SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's full rules, LVS (152
+devices, 10 ports), extraction (10.8 pF of wiring, 556 by 837 um), the
+planted layout fault caught, and its rows:
+
+| Row (ours) | Limit | tt | ss | ff | Margin |
 |---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 1, 1, 1 LSB at 0, 5, 10 pF | tt | 1 LSB | met |
-| code_error | at most 2 LSB | tt 1, 1, 1; ss 0, 0, 0; ff 1, 0, 0 | all | 1 LSB | met |
-| done_cycles | at most 12 | 12 in all nine runs | all | 0 | met |
-| swing_error | at most 3 % | tt 2.41, 4.54, 4.74; ss 1.34, 2.76, 2.36; ff 1.24, 2.89, 3.67 | all | -1.74 % | open |
-| best_code_range | 8 to 58 | tt 46, 33, 20; ss 40, 28, 16; ff 54, 38, 24 | all | 4 codes | met |
-| supply_settled (ours) | at most 10 mV | tt 5.6, 1.9, 8.6; ss 7.8, 5.4, 10.7; ff 1.2, 0.9, 1.0 | all | -0.7 mV | open |
-| active_current | at most 10 uA | 3.40 uA (front end 2.91, logic 0.49) | tt | 6.6 uA | met |
-| powerdown_current | at most 1 uA | 0.234 uA (front end 0.035, logic 0.199) | ff | 0.77 uA | met |
-| powerdown_current_stretch | at most 0.2 uA | 0.234 uA | ff | -0.034 uA | stretch, missed |
-| settle_slow | at most 20 us | 19.0 us | ss | 1.0 us | met (see startup_window) |
-| bias_startup | at most 20 us | tt 19.0, ss 19.0, ff 13.0 us | all | 1.0 us | met (see startup_window) |
-| offset_detector | 3 sigma within 15 mV | -8.69 mV (30 samples) | tt | 6.3 mV | met |
-| offset_tank | 3 sigma within 60 mV | -53.1 mV (30 samples) | tt | 6.9 mV | met |
-| decision_error (ours) | within 2 mV | tt -0.41, ss -1.45, ff +0.17 mV | all | 0.55 mV | met |
-| bank_dnl | at most 0.5 LSB | tt 0.041, ss 0.045, ff 0.036 LSB (the row asks for the extracted layout) | all | 0.455 LSB | met on the schematic |
-| bank_monotonic | 1 | 1 | all | | met on the schematic |
-| rect_hold_leak (ours) | at most 1 uA | tt 0.0036, ss 0.0031, ff 0.0066 uA | all | 0.99 uA | met |
-| model_code, model_swing, model_fine_sweep | | no model yet | | | open |
-| logic_bench, logic_reset | | no logic bench yet | | | open |
-| flow_setup, flow_hold, flow_violations | | no flow script yet | | | open |
+| array_dnl | at most 0.5 LSB | 0.170 | 0.163 | 0.177 | 0.323 LSB |
+| array_dnl_mismatch | at most 0.5 LSB, every sample | 0.169 to 0.172 (10 samples) | | | 0.328 LSB |
 
-The search now lands within 1 LSB of the swept best code at every corner and
-offset. Its final codes are 45, 32, 19 (tt), 40, 28, 16 (ss) and 53, 38,
-24 (ff) at 0, 5 and 10 pF, and the tune bench checked every applied code
-against the comparator's results. Two changes did it. The comparator is
-strobed from the clock chain by a decision flag registered on the falling
-edge, and the sample switch and P's reset that follow a decision wait for its
-READY output, so its inputs stay isolated until it has latched (at ff the
-first cut lost every decision to that disturbance). Every deck integrates
-trapezoidally, and the burst and the reference share a 2 ns maximum step.
+Two planted faults are caught, each a patch in `tests/cases/` that signoff
+applies to a copy: `fault_circuit.patch` gates bit 3's output inverter from
+the wrong side of its level shifter (bank_monotonic reads 0 at tt, ss and
+ff in the full run), and `fault_layout.patch` draws one bit-3 unit of each half 14 um
+square (array_dnl 0.676 to 0.696 LSB).
 
-The swing error is the open row. The reference front end held at the
-macro's final code reads 2 to 5 % more swing than the macro itself 30 us
-after DONE (3.95 V against 3.77 V at tt, 10 pF, code 19), while the best
-codes agree. We have not found why. The bank's TAP is also still settling
-30 us after DONE (10.7 mV over the next 4 us at ss, 10 pF).
+LB carries 23 fF more capacitance to substrate than LA at every corner
+(array deck); we have not traced why. The kit's MIM model has a mismatch
+term of about 0.024 % a unit, so the ten samples move DNL by under 0.003
+LSB.
 
-CI misses its 30-minute aim by about 22 minutes. The nine tune runs take
-about 200 of the 378 CPU minutes, and the last of them starts only when one of
-the first eight slots frees up, so a CI run takes about 52 minutes.
+The search lands within 1 LSB of the swept best code at every corner and
+offset. The drawn array adds about 1.1 pF at code 0 and 2.3 pF at code 63
+over the schematic's estimates, so the best codes moved 3 to 6 codes down
+and stay inside the bank.
+
+Three rows are open. The tuned swing and the bank's supplies follow TAP,
+the switch-node bias, which is still moving 30 us after DONE: with TAP near
+VSUP/3 the off switch nodes' crests reach -0.45 V and their junctions
+conduct, so the swing moves by about 0.8 V for each volt of TAP, and the
+reference front end, whose tank starts from rest, lets its TAP rise. The
+design notes give the analysis and three attempts. The startup rows read
+no figure: the bias settles within 6.8 to 12.2 us, but the detector's held
+value still moves by 3 to 8 mV at the end of a 40 us hold, against the
+plan's 1 mV band, as the carrier-phase sawtooth of the detector beats with
+the 500 kHz clock and TAP drifts.
+
+That run took 76 minutes of wall time and 506 CPU minutes on 8 cores, so
+CI misses its 30-minute aim by about 46 minutes. The nine tune runs take
+about 330 of the 506 CPU minutes: 24 to 55 minutes each, one thread a run
+with the machine full, since the extracted array's parasitics raise the cost
+of every time point (the schematic array's runs took 22 to 33).
 
 ## Running it
 
@@ -88,10 +115,11 @@ On a fresh machine of the chip kind, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make setup burst` | installs what is missing, builds the logic, and runs one tuning burst at the typical corner at 0, 5 and 10 pF (`signoff sim`), printing its figures |
-| `make setup test` | installs what is missing, builds the logic, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make setup burst` | installs what is missing, builds the logic, draws the bank's array, and runs one tuning burst at the typical corner at 0, 5 and 10 pF (`signoff sim`), printing its figures |
+| `make setup test` | installs what is missing, builds the logic, draws the bank's array, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` prints the open items and runs `make setup test`.
+`.ci/run` prints the open items and runs `make setup test`. `make layout-png`
+redraws `doc/cap_array.png` from the array's GDS.
 
 ## Layout of the repository
 
@@ -110,28 +138,29 @@ On a fresh machine of the chip kind, from the repository's root:
 
 | Bench | Kind | What it runs | Figures | CPU a run | Time-out |
 |---|---|---|---|---|---|
-| tune | command (`scripts/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 7 codes around the final code (widened while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv | about 22 min (burst 15 to 16, window 5 to 10) | 60 min |
-| power | command (`scripts/power_bench.py`) | the macro over a burst with the RTL logic for the front end's current, and the logic alone as the kit's transistor cells for the logic's | active_current_ua | about 18 min for each of its two runs, side by side | 60 min |
-| sleep | command (`scripts/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | about 10 min (logic) and 4 min (front end) | 40 min |
-| startup | deck | PD release with the field on, the bias cell's own supply metered | settle_us | about 8 min | 40 min |
-| offset | deck | tank, rectifier, bias, detector and comparator; a bisection over the field step between the A and B samples, one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain | about 3 min a sample | 10 min |
-| decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | about 10 min | 25 min |
+| tune | command (`scripts/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 7 codes around the final code (widened while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv | 24 to 55 min (burst 20 to 35, window 5 to 20) | 110 min |
+| power | command (`scripts/power_bench.py`) | the macro over a burst with the RTL logic for the front end's current, and the logic alone as the kit's transistor cells for the logic's | active_current_ua | 21 min (front end) and 18 min (logic), side by side | 60 min |
+| sleep | command (`scripts/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 18 min (front end) and 4 min (logic) | 40 min |
+| startup | deck | PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 12 to 18 min | 40 min |
+| offset | deck | tank, rectifier, bias, detector and comparator; a bisection over the field step between the A and B samples, one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain | 2 to 3 min a sample | 10 min |
+| decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | about 6 min | 25 min |
 | bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | under 1 min | 5 min |
 | rectifier | deck | the rectifier on the tank, RECT_HOLD toggling at 500 kHz | hold_leak_ua, vrect_v | under 1 min | 5 min |
+| array (cap_array.toml) | deck | the extracted array alone, gates from ideal sources, AC at 13.56 MHz for every code | dnl_lsb, monotonic, substrate_diff_ff | about 7 s | 5 min |
 
 Block decks that no row reads yet: `bias.sp`, `comparator.sp` (decision
 time, READY, offset, and a 0.4 V step on C_A at READY at two common modes),
 `detector.sp` (the four-phase case of the design review) and
 `bank_release.sp` (VSUP and TAP after a burst, and the pump's wake from a
-collapsed VRECT). The CPU times are those of the two CI runs above, one
-thread a run; the earlier run, with other runs beside it, took up to 33 CPU
-minutes a tune run, and the tune time-out is twice that.
+collapsed VRECT). The times are wall times of the full run above, one
+thread a run on a full machine, so they are close to each run's CPU time;
+every time-out is at least twice the slowest run.
 
 The tune bench is a command bench because d_cosim cannot start twice in one
 ngspice process, and a stepped sweep on one transient reads the wrong swing
 (see the design notes). The power and sleep benches split the macro in two
 runs because the logic as transistor cells beside the tank did not finish a
-burst in 45 minutes. In the CI run above the logic alone reached DONE 30 us
+burst in 45 minutes. In the CI run of 0e679ad the logic alone reached DONE 30 us
 after PD release, against 50 us for the macro's RTL burst beside it (the
 first cut's logic run took 58 us). We have not traced either difference, and
 each current is averaged over its own burst.
