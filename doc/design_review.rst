@@ -192,7 +192,7 @@ each was made).
      - high
      - Model inside the tune bench; pre-release time and burst cost cut.
      - CI wall time; CPU per bench in the README
-     - Open: with the extracted array the full run took 76 minutes of wall time and 506 CPU minutes (README); the model is not built yet, so its cost inside the tune bench is not known.
+     - Open: with the extracted array the full run took 76 minutes of wall time and 506 CPU minutes, and the clean-clone CI run of 26c570c 92 minutes and 573 CPU minutes (README); the model is not built yet, so its cost inside the tune bench is not known.
    * - R3-12
      - After DONE VCP held VSUP above VRECT and TAP lagged by tens of
        microseconds, so the swing was read mid-drift.

@@ -30,11 +30,14 @@ The bank's capacitor array is drawn (`layout/cap_array.tcl`, picture in
 `doc/cap_array.png`) and every bench of the macro simulates its extraction
 (capacitance only) beside the schematics of the other blocks, the bank's
 driver among them. The figures below come from `signoff run
-signoff/gistank_tuner.toml` in the working tree at commit 0db7d24, whose
-circuits, benches and open items are those of the clean-clone CI run named
-at the end of this section. It ended in SIGNOFF FAIL only because the open
-items for the two startup rows were not yet written; they were added from
-its figures. Values with three entries are at 0, 5 and 10 pF of tank
+signoff/gistank_tuner.toml` in the working tree at commit 0db7d24; it ended
+in SIGNOFF FAIL only because the open items for the two startup rows were
+not yet written, and they were added from its figures. `.ci/run` on a clean
+clone of commit 26c570c (HOME unset, nothing else running; it differs only
+in the tune time-out) then gave the same figures in every row, 49 unit tests
+passed, signoff/cap_array.toml ended in SIGNOFF PASS and
+signoff/gistank_tuner.toml in SIGNOFF OPEN, after 92 minutes of wall
+time. Values with three entries are at 0, 5 and 10 pF of tank
 offset. Margins are to the limit at the worst corner and offset; a negative
 margin is a miss.
 
@@ -98,9 +101,10 @@ value still moves by 3 to 8 mV at the end of a 40 us hold, against the
 plan's 1 mV band, as the carrier-phase sawtooth of the detector beats with
 the 500 kHz clock and TAP drifts.
 
-That run took 76 minutes of wall time and 506 CPU minutes on 8 cores, so
-CI misses its 30-minute aim by about 46 minutes. The nine tune runs take
-about 330 of the 506 CPU minutes: 24 to 55 minutes each, one thread a run
+The working-tree run took 76 minutes of wall time and 506 CPU minutes on 8
+cores, and the clean-clone CI run 92 minutes and 573 CPU minutes, so CI
+misses its 30-minute aim by about an hour. The nine tune runs took about
+330 of the 506 CPU minutes: 24 to 55 minutes each, one thread a run
 with the machine full, since the extracted array's parasitics raise the cost
 of every time point (the schematic array's runs took 22 to 33).
 
