@@ -158,7 +158,10 @@ time, READY, offset, and a 0.4 V step on C_A at READY at two common modes),
 `bank_release.sp` (VSUP and TAP after a burst, and the pump's wake from a
 collapsed VRECT). The times are wall times of the full run above, one
 thread a run on a full machine, so they are close to each run's CPU time;
-every time-out is at least twice the slowest run.
+every time-out is at least twice the slowest run there. In the clean-clone
+CI run the tune runs took 22 to 65 minutes of wall time (65 at ff, 10 pF),
+so its 110-minute time-out is only 1.7 times the slowest; we have not raised
+it past CI's own 120-minute limit, and the cure is a cheaper tune run.
 
 The tune bench is a command bench because d_cosim cannot start twice in one
 ngspice process, and a stepped sweep on one transient reads the wrong swing
