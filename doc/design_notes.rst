@@ -53,7 +53,7 @@ VSUP sag with VCP equal to VRECT
    and VSUP hung 22 mV below both at ss, still drifting. A pull-down on SELR
    while EN is low turns the VRECT side fully on (2.999 V at ss).
 
-TAP settles slowly after a burst (open)
+TAP settles slowly after a burst
    VSUP now settles within 1 us of EN falling at every corner, but TAP takes
    32 us at tt and 10 us at ff, and at ss it still drifts 20 mV over the
    last 10 us of a 60 us run (bank release deck). The divider's 0.3 to
@@ -61,7 +61,9 @@ TAP settles slowly after a burst (open)
    off nodes swing to -0.35 to -0.48 V, so their junctions rectify and pull
    TAP 0.11 to 0.19 V below VSUP/3. A divider four times stiffer settled in
    14 us at tt but cost 0.3 V of VCP in a burst and the wake from a
-   collapsed VRECT, so it was not taken.
+   collapsed VRECT, so it was not taken. Widening only the divider's lowest
+   PMOS (W=8) made TAP a stiff sink near one PMOS threshold instead; see
+   the note on the reference front end below.
 
 Pump-leg stack node
    NBK1, between the two L=20 PMOS of the selector comparator's PUMP leg,
@@ -222,7 +224,7 @@ Reference front end disagrees with the tuned macro
    now runs trapezoidal integration, and the burst and the window share one
    maximum step (next note).
 
-Reference reads more swing than the macro (open)
+Reference reads more swing than the macro
    With the window started from averaged slow nodes, the reference front end
    held at the macro's final code read 2 to 5 % more swing than the macro
    itself 30 us after DONE: 3.95 V against 3.77 V at tt, 10 pF, code 19, on
@@ -255,8 +257,22 @@ Reference reads more swing than the macro (open)
       VRECT and the sources at VRECT/2, body effect turns the on switches
       off as soon as VRECT sags. Not taken.
 
-   The row stays open. A fix needs the switch nodes biased by bit, an off
-   bit's nodes high and an on bit's low, which changes the drawn array.
+   4. The divider's lowest PMOS widened from W=0.42 to W=8, so that TAP
+      becomes a stiff sink near one PMOS threshold. The off nodes still
+      rectify at their crests, but the current they push into TAP no
+      longer moves it: TAP read 1.07 to 1.10 V 30 us after DONE, against
+      1.17 to 1.20 V with the equal divider fed from VRECT, and VSUP and
+      TAP moved 0.26 to 0.60 mV over the next 4 us. The swing errors fell
+      to 0.61, 0.60 and 0.66 % at 0, 5 and 10 pF, with final codes 40, 28
+      and 16 for best codes 41, 28 and 16 (tt, scratch copy). The tuned
+      swing is about 3 % lower at the same field (3.75 V at 0 pF), because
+      the off nodes now sit 0.1 V lower and conduct more. Taken; the
+      figures at every corner are in the README.
+
+   The switch nodes' junctions still conduct at the crests, which the plan
+   does not allow (bank_low_vrect). Biasing them by bit, an off bit's nodes
+   high and an on bit's low, would stop that and win back the swing, but
+   changes the drawn array.
 
 Integration step of the tank decks
    With trapezoidal integration at a 2 ns maximum step and nothing else
@@ -338,6 +354,52 @@ Startup settling read inside its own window
    the same deck read 8.5 us at ss and 14.9 us at ff (schematic array), and
    none at tt, where the held value still fell 3 mV over the last three
    periods as the bank's TAP settled after EN rose (1.45 V to 1.19 V).
+
+Startup rows out of reach (open)
+   With the plan's bands of 1 mV and 1 % the startup deck prints no
+   settle_us at any corner. The bias current settles in 6.8 to 12.2 us
+   (full run in the README), but the detector's held value does not, for
+   two reasons. It moves by
+   3.7 mV with the carrier phase of the sampling edge (detector deck, tt,
+   four edge phases a quarter period apart: 404.7, 405.4, 408.4 and
+   407.8 mV), and the 500 kHz clock walks through every phase once in
+   16.7 us, so the held value beats by about 4 mV however long the hold.
+   And the tank itself still moves after release, because EN starts the
+   pump, VSUP steps from VRECT to the doubler, and the swing follows TAP.
+   Three attempts, each `signoff sim signoff/gistank_tuner.toml startup`
+   or the detector deck in a scratch copy:
+
+   1. TAP divider fed from VRECT instead of VSUP, so that TAP does not step
+      at release (tt). The held value still moves 4.0 mV over the last
+      three periods; VRECT is still falling by about 1 mV/us at the end of
+      the hold, and the phase beat stays. The same change in the tune
+      bench (tt, 0, 5 and 10 pF) brings supply_settled to 1.6, 0.9 and
+      3.8 mV but raises swing_error to 2.61, 4.61 and 5.01 %, against 2.10,
+      3.82 and 2.64 %. Not taken.
+   2. A faster detector: the pull-down raised from 6.4 nA to 0.3 or 0.6 uA
+      (one w=1 l=4 mirror of VBN, m=3 or 6), 1 or 2 pF on P, and 80 to
+      300 kOhm between P and the sample switches to filter the droop (six
+      variants, detector deck, tt, four phases). The held value still
+      spans 2.9 to 6.0 mV over the phases, and with 300 kOhm A and B
+      differ by 14 to 19 mV at equal swings. P still rises 4 to 5 mV a
+      carrier period at the end of the 1 us acquisition (0.3 uA, 2 pF,
+      80 kOhm): the follower charges the hold capacitor through a
+      diode-like crest current and creeps up, and none of these variants
+      settles within the window. Not taken.
+   3. Attempt 1 with the front end asleep for 60 us instead of 18 us
+      before release, so that the tank starts from its sleeping state
+      (tt and ss). The held value still moves 3.2 mV (tt) and 1.4 mV (ss)
+      over the last three periods, the phase beat of about 4 mV is
+      unchanged, and in this variant the sleeping tank at ss had collapsed
+      before release (VRECT 0.48 V, VSUP 1.46 V): with the gates on VSUP =
+      VRECT the on switches stay off once VRECT is low, and only the pump
+      brings the tank back after release. Not taken.
+
+   The rows stay open. Meeting 1 mV needs a detector whose held value
+   does not depend on the carrier phase, which the plan's source-follower
+   detector with a 1 us acquisition cannot give (a feedback peak
+   detector or about 5 us of acquisition, as in the note on DR2), and a
+   TAP that does not move when the pump starts.
 
 Crossings and wake-up
 ---------------------

@@ -160,7 +160,7 @@ each was made).
      - medium
      - Final values from a 40 us hold and a crossing on the waveform.
      - settle_slow, bias_startup; a bias cell slowed by 7 pF on VBN
-     - Fixed in the bench: the startup deck holds the code for 40 us after PD release and reads the last exit from 1 mV (held value) and 1 % (bias current) on the waveform; the slowed bias cell reads 26 us where the old deck read 21 us. With the plan's 1 mV band the held value never settles (3.0 mV over the last three periods at ss: the carrier-phase sawtooth of R3-9 beating with the 500 kHz clock, and TAP), so the deck prints no settle_us and both rows are open; the bias current settles in 9.9 us at ss.
+     - Fixed in the bench: the startup deck holds the code for 40 us after PD release and reads the last exit from 1 mV (held value) and 1 % (bias current) on the waveform; the slowed bias cell reads 26 us where the old deck read 21 us. With the plan's 1 mV band the held value never settles (3.0 mV over the last three periods at ss: the carrier-phase sawtooth of R3-9 beating with the 500 kHz clock, and TAP), so the deck prints no settle_us and both rows are open; the bias current settles in 9.9 us at ss. Three attempts (TAP fed from VRECT, a faster detector with a droop filter, a longer sleep before release; design notes) did not close them, and both stay in the open items with the analysis.
    * - R3-7
      - The offset deck isolates the comparator's inputs after the strobe.
      - medium
@@ -179,7 +179,7 @@ each was made).
      - medium
      - Larger pull-down with an RC filter.
      - detector deck at four phases; startup deck
-     - Open (detector_phase in the open items): not changed this round. The startup deck now shows the same sawtooth as a beat of several mV between the 500 kHz clock and the carrier.
+     - Open (detector_phase in the open items). The startup deck shows the same sawtooth as a beat of several mV between the 500 kHz clock and the carrier. Six variants with a pull-down of 0.3 or 0.6 uA, 1 or 2 pF on P and an 80 to 300 kOhm droop filter (detector deck, tt, four phases) left the held value spanning 2.9 to 6.0 mV over the phases, against 3.7 mV now: the follower still creeps 4 to 5 mV a carrier period at the end of the 1 us acquisition. Bringing it under 1 mV needs a feedback peak detector or a longer acquisition, a change of plan (design notes).
    * - R3-10
      - DONE on the twelfth rising edge would cut the bit-0 strobe.
      - high
@@ -201,7 +201,7 @@ each was made).
        30 us after DONE and the move of VSUP and TAP over the next 4 us is a
        row of our own.
      - supply_settled row; bank release deck
-     - Partly: VSUP settles within 0.7 to 1.2 us of EN falling (bank release deck, tt, ss, ff), but VRECT and TAP still move 30 us after DONE, and supply_settled reads 20.3 mV at tt, 10 pF with the extracted array (full run in the README). The swing follows TAP by about 0.8 V a volt because the off switch nodes' junctions conduct; a divider at VSUP/2 collapsed the tank (design notes; tap_settling in the open items).
+     - Partly: VSUP settles within 0.7 to 1.2 us of EN falling (bank release deck, tt, ss, ff), but VRECT and TAP still move 30 us after DONE, and supply_settled reads 20.3 mV at tt, 10 pF with the extracted array (full run in the README). The swing follows TAP by about 0.8 V a volt because the off switch nodes' junctions conduct; a divider at VSUP/2 collapsed the tank (design notes; tap_settling in the open items). Fed from VRECT, so that it does not step when the pump starts or stops, the divider brought supply_settled to 0.9 to 3.8 mV at tt but raised swing_error to 5.01 % (tune at tt in a scratch copy); not taken.
    * - R3-13
      - At ss a NAND of the output inverters fires READY during the common-mode
        rise.

@@ -98,8 +98,11 @@ reference front end, whose tank starts from rest, lets its TAP rise. The
 design notes give the analysis and three attempts. The startup rows read
 no figure: the bias settles within 6.8 to 12.2 us, but the detector's held
 value still moves by 3 to 8 mV at the end of a 40 us hold, against the
-plan's 1 mV band, as the carrier-phase sawtooth of the detector beats with
-the 500 kHz clock and TAP drifts.
+plan's 1 mV band: the held value moves 3.7 mV with the carrier phase of the
+sampling edge, which the 500 kHz clock walks through every 16.7 us, and the
+tank still moves after the pump starts. Three attempts (TAP fed from VRECT,
+a faster detector with a droop filter, a longer sleep before release) did
+not close them; the design notes give the figures and what a fix needs.
 
 The working-tree run took 76 minutes of wall time and 506 CPU minutes on 8
 cores, and the clean-clone CI run 92 minutes and 573 CPU minutes, so CI
