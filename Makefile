@@ -5,8 +5,9 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 RTL := rtl/tuner_search.sv rtl/tuner_phase.sv rtl/tuner_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# The first Python on PATH that has pytest; Debian's once setup has run
-PYTEST := $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -m pytest --version >/dev/null 2>&1 && { echo $$p -m pytest; break; }; done)
+# The first Python on PATH that has pytest, looked up when the unit tests
+# run, so that a setup in the same make call counts
+PYTEST = $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -m pytest --version >/dev/null 2>&1 && { echo $$p -m pytest; break; }; done)
 LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice
 
 .PHONY: all setup logic layout layout-png burst unit test signoff clean
