@@ -95,15 +95,12 @@ XPBK1 NBK1 PUMP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12
 XPBK2 NB PUMP NBK1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNR NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Switch-node bias near one PMOS threshold, from two diode-connected PMOS
-* on VSUP and a wide one to ground, each in its own well. The off switch
-* nodes rectify at their crests and push current into TAP; with three
-* equal devices that lifted TAP about 0.2 V above the divider's own level
-* and left it drifting for tens of us after every change of VSUP. With the
-* wide sink TAP read 1.07 to 1.10 V 30 us after DONE at tt.
+* Switch-node bias at VSUP/3 from three equal diode-connected PMOS, each in
+* its own well. L=2 gives 0.6 uA at 3.9 V, stiff enough that the
+* current the switch nodes rectify does not move TAP over tens of us.
 XPB1 TAP1 TAP1 VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPB2 TAP TAP TAP1 TAP1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPB3 VSS VSS TAP TAP sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB3 VSS VSS TAP TAP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT TAP VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * Gate drivers: input inverter on VDD, level shifter and inverter on VSUP

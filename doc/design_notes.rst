@@ -53,7 +53,7 @@ VSUP sag with VCP equal to VRECT
    and VSUP hung 22 mV below both at ss, still drifting. A pull-down on SELR
    while EN is low turns the VRECT side fully on (2.999 V at ss).
 
-TAP settles slowly after a burst
+TAP settles slowly after a burst (open)
    VSUP now settles within 1 us of EN falling at every corner, but TAP takes
    32 us at tt and 10 us at ff, and at ss it still drifts 20 mV over the
    last 10 us of a 60 us run (bank release deck). The divider's 0.3 to
@@ -62,8 +62,9 @@ TAP settles slowly after a burst
    TAP 0.11 to 0.19 V below VSUP/3. A divider four times stiffer settled in
    14 us at tt but cost 0.3 V of VCP in a burst and the wake from a
    collapsed VRECT, so it was not taken. Widening only the divider's lowest
-   PMOS (W=8) made TAP a stiff sink near one PMOS threshold instead; see
-   the note on the reference front end below.
+   PMOS (W=8) made TAP a stiff sink near one PMOS threshold, which settled
+   it at tt but cost swing error at ss; see the note on the reference
+   front end below.
 
 Pump-leg stack node
    NBK1, between the two L=20 PMOS of the selector comparator's PUMP leg,
@@ -224,7 +225,7 @@ Reference front end disagrees with the tuned macro
    now runs trapezoidal integration, and the burst and the window share one
    maximum step (next note).
 
-Reference reads more swing than the macro
+Reference reads more swing than the macro (open)
    With the window started from averaged slow nodes, the reference front end
    held at the macro's final code read 2 to 5 % more swing than the macro
    itself 30 us after DONE: 3.95 V against 3.77 V at tt, 10 pF, code 19, on
@@ -258,21 +259,23 @@ Reference reads more swing than the macro
       off as soon as VRECT sags. Not taken.
 
    4. The divider's lowest PMOS widened from W=0.42 to W=8, so that TAP
-      becomes a stiff sink near one PMOS threshold. The off nodes still
+      became a stiff sink near one PMOS threshold. The off nodes still
       rectify at their crests, but the current they push into TAP no
       longer moves it: TAP read 1.07 to 1.10 V 30 us after DONE, against
       1.17 to 1.20 V with the equal divider fed from VRECT, and VSUP and
       TAP moved 0.26 to 0.60 mV over the next 4 us. The swing errors fell
       to 0.61, 0.60 and 0.66 % at 0, 5 and 10 pF, with final codes 40, 28
-      and 16 for best codes 41, 28 and 16 (tt, scratch copy). The tuned
-      swing is about 3 % lower at the same field (3.75 V at 0 pF), because
-      the off nodes now sit 0.1 V lower and conduct more. Taken; the
-      figures at every corner are in the README.
+      and 16 for best codes 41, 28 and 16 (tt, scratch copy). But at ss
+      the same change raised the swing errors to 2.73, 3.18 and 3.74 %
+      with every final code on its best code (a clean-clone CI run that
+      we stopped once the ss runs were in; ff was not reached), and the
+      tuned swing is about 3 % lower at the same field (3.75 V at tt,
+      0 pF), with TAP 0.1 V lower. Not taken.
 
-   The switch nodes' junctions still conduct at the crests, which the plan
-   does not allow (bank_low_vrect). Biasing them by bit, an off bit's nodes
-   high and an on bit's low, would stop that and win back the swing, but
-   changes the drawn array.
+   The row stays open. A fix needs the switch nodes biased by bit, an off
+   bit's nodes high and an on bit's low, so that no junction conducts at
+   the crests, as the plan asks (bank_low_vrect); that changes the drawn
+   array.
 
 Integration step of the tank decks
    With trapezoidal integration at a 2 ns maximum step and nothing else
@@ -333,6 +336,33 @@ Cost of the phase cells
    cells triple the cost of each point. The mismatch rows therefore still
    read the offset deck, and only the systematic error is run through the
    phase cells.
+
+Cost of a burst by block
+   We ran the tune bench's burst deck (tt, 0 pF, before the wide TAP sink)
+   to 58 us, which covers the parked front end, the warm-up and six search
+   cycles, with one block at a time replaced by a stand-in, each beside a
+   baseline started at the same moment (plain ngspice in a scratch copy,
+   one thread each). The
+   machine was shared, and six runs of the unchanged deck took 693 to 1050
+   CPU s with identical point counts, so savings under about 20 % are not
+   resolved. Saved over 20 to 58 us:
+
+   ======================================================  ============
+   Stand-in                                                CPU saved
+   ======================================================  ============
+   phase cells as XSPICE gates with the kit cells' delays  66 to 78 %
+   schematic array in place of the extracted one           25 to 35 %
+   bank driver with VSUP and TAP as ideal sources          22 to 33 %
+   comparator, detector, rectifier or bias behavioural     not resolved
+   ======================================================  ============
+
+   The 20 us before PD release cost 29 to 44 % of those 58 us, at 0.7 to
+   1.6 times the search's rate a microsecond. The largest cut would be the
+   phase gates as XSPICE gates in the tune burst, with a delay table for
+   each corner and the output buffers kept as transistors, while the
+   decision deck keeps the kit cells. An extracted array with its parallel
+   fingers and series resistor segments merged, and a release closer to
+   the end of the power-on reset, would save less. None is taken yet.
 
 Bench time-outs under load
    Nine tune runs, the power bench and a helper's runs on eight cores

@@ -95,7 +95,7 @@ the switch-node bias, which is still moving 30 us after DONE: with TAP near
 VSUP/3 the off switch nodes' crests reach -0.45 V and their junctions
 conduct, so the swing moves by about 0.8 V for each volt of TAP, and the
 reference front end, whose tank starts from rest, lets its TAP rise. The
-design notes give the analysis and three attempts. The startup rows read
+design notes give the analysis and four attempts. The startup rows read
 no figure: the bias settles within 6.8 to 12.2 us, but the detector's held
 value still moves by 3 to 8 mV at the end of a 40 us hold, against the
 plan's 1 mV band: the held value moves 3.7 mV with the carrier phase of the
