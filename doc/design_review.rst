@@ -201,7 +201,7 @@ each was made).
        30 us after DONE and the move of VSUP and TAP over the next 4 us is a
        row of our own.
      - supply_settled row; bank release deck
-     - Partly: VSUP settles within 0.7 to 1.2 us of EN falling (bank release deck, tt, ss, ff), but VRECT and TAP still move 30 us after DONE, and supply_settled reads 20.3 mV at tt, 10 pF with the extracted array (full run in the README). The swing follows TAP by about 0.8 V a volt because the off switch nodes' junctions conduct; a divider at VSUP/2 collapsed the tank (design notes; tap_settling in the open items). Fed from VRECT, so that it does not step when the pump starts or stops, the divider brought supply_settled to 0.9 to 3.8 mV at tt but raised swing_error to 5.01 % (tune at tt in a scratch copy); not taken. With the divider's lowest PMOS widened into a stiff sink, supply_settled read 0.15 to 0.60 mV and swing_error 0.61 to 0.66 % at tt, but swing_error rose to 3.74 % at ss; not taken.
+     - Partly: VSUP settles within 0.7 to 1.2 us of EN falling (bank release deck, tt, ss, ff), but VRECT and TAP still move 30 us after DONE, and supply_settled reads 20.3 mV at tt, 10 pF with the extracted array (full run in the README). The swing follows TAP by about 0.8 V a volt because the off switch nodes' junctions conduct; a divider at VSUP/2 collapsed the tank (design notes; tap_settling in the open items). Fed from VRECT, so that it does not step when the pump starts or stops, the divider brought supply_settled to 0.9 to 3.8 mV at tt but raised swing_error to 5.01 % (tune at tt in a scratch copy); not taken. With the divider's lowest PMOS widened into a stiff sink, supply_settled read 0.26 to 0.60 mV and swing_error 0.61 to 0.66 % at tt, but swing_error rose to 3.74 % at ss; not taken.
    * - R3-13
      - At ss a NAND of the output inverters fires READY during the common-mode
        rise.
