@@ -337,15 +337,21 @@ Cost of the phase cells
    read the offset deck, and only the systematic error is run through the
    phase cells.
 
+Unit tests not found on a fresh machine
+   `make setup test` looked for a Python with pytest when make read the
+   Makefile, before setup had installed Debian's python3-pytest in the same
+   call, so the first clean-clone CI run on a fresh machine stopped at the
+   unit tests. The lookup is now a deferred variable, made when the unit
+   recipe runs.
+
 Cost of a burst by block
    We ran the tune bench's burst deck (tt, 0 pF, before the wide TAP sink)
    to 58 us, which covers the parked front end, the warm-up and six search
    cycles, with one block at a time replaced by a stand-in, each beside a
    baseline started at the same moment (plain ngspice in a scratch copy,
-   one thread each). The
-   machine was shared, and six runs of the unchanged deck took 693 to 1050
-   CPU s with identical point counts, so savings under about 20 % are not
-   resolved. Saved over 20 to 58 us:
+   one thread each). The machine was shared, and six runs of the unchanged
+   deck took 693 to 1050 CPU s with identical point counts, so savings
+   under about 20 % are not resolved. Saved over 20 to 58 us:
 
    ======================================================  ============
    Stand-in                                                CPU saved
@@ -389,11 +395,11 @@ Startup rows out of reach (open)
    With the plan's bands of 1 mV and 1 % the startup deck prints no
    settle_us at any corner. The bias current settles in 6.8 to 12.2 us
    (full run in the README), but the detector's held value does not, for
-   two reasons. It moves by
-   3.7 mV with the carrier phase of the sampling edge (detector deck, tt,
-   four edge phases a quarter period apart: 404.7, 405.4, 408.4 and
-   407.8 mV), and the 500 kHz clock walks through every phase once in
-   16.7 us, so the held value beats by about 4 mV however long the hold.
+   two reasons. It moves by 3.7 mV with the carrier phase of the sampling
+   edge (detector deck, tt, four edge phases a quarter period apart: 404.7,
+   405.4, 408.4 and 407.8 mV), and the 500 kHz clock walks through every
+   phase once in 16.7 us, so the held value beats by about 4 mV however
+   long the hold.
    And the tank itself still moves after release, because EN starts the
    pump, VSUP steps from VRECT to the doubler, and the swing follows TAP.
    Three attempts, each `signoff sim signoff/gistank_tuner.toml startup`

@@ -39,9 +39,9 @@ passed, signoff/cap_array.toml ended in SIGNOFF PASS and
 signoff/gistank_tuner.toml in SIGNOFF OPEN, after 92 minutes of wall
 time. A second clean-clone run, of commit 4778da9 (the same circuits, with
 the Makefile's pytest lookup fixed), gave the same figures again, exit 0,
-in 86 minutes of wall time and 559 CPU minutes. Values with three entries are at 0, 5 and 10 pF of tank
-offset. Margins are to the limit at the worst corner and offset; a negative
-margin is a miss.
+in 86 minutes of wall time and 559 CPU minutes. Values with three entries
+are at 0, 5 and 10 pF of tank offset. Margins are to the limit at the worst
+corner and offset; a negative margin is a miss.
 
 | Row | Limit | tt | ss | ff | Margin | State |
 |---|---|---|---|---|---|---|
