@@ -40,7 +40,7 @@ def run_bench(tmp_path, script, answers, args=(), vdd="1.8"):
     env = dict(os.environ, PATH=f"{binary}:{os.environ['PATH']}", FAKE_NGSPICE=json.dumps(answers),
                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                SIGNOFF_DIR=str(tmp_path), SIGNOFF_COFFSET="5p", SIGNOFF_VDD=vdd, SIGNOFF_CORNER="tt")
-    return subprocess.run([sys.executable, ROOT / "scripts" / script, *args],
+    return subprocess.run([sys.executable, ROOT / "benches" / script, *args],
                           capture_output=True, text=True, env=env)
 
 

@@ -5,10 +5,10 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import bench_run  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("tune_bench", ROOT / "scripts" / "tune_bench.py")
+spec = importlib.util.spec_from_file_location("tune_bench", ROOT / "benches" / "tune_bench.py")
 tune_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tune_bench)
 

@@ -137,8 +137,8 @@ redraws `doc/cap_array.png` from the array's GDS.
 | `circuits/` | one hand-written SPICE subcircuit for each block; the bank is two leaf cells, `cap_array.spice` (units, switches and their resistors) and `bank_driver.spice`, wired by `cap_bank.spice`; `tuner_front.spice` (the five blocks wired) and `gistank_tuner.spice` (front end and logic) |
 | `layout/` | `cap_array.tcl`, the Magic script that draws the bank's array from the kit's device generators (`make layout`) |
 | `rtl/` | the search logic in SystemVerilog (`tuner_search.sv`), its phase gating in kit cells (`tuner_phase.sv`), the top (`tuner_logic.sv`) and the d_cosim wrapper |
-| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`) and the logic as RTL in d_cosim (`tuner_logic_cosim.spice`) |
-| `scripts/` | Yosys synthesis, the netlist writer for the kit's SPICE cells, the tune bench's runner, set-up |
+| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`) and the logic as RTL in d_cosim (`tuner_logic_cosim.spice`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `bench_run.py`) |
+| `scripts/` | build tools: Yosys synthesis, the netlist writer for the kit's SPICE cells, the layout picture, set-up |
 | `signoff/` | the macro's configuration, the exact copy of the locked limits, the array's configuration (`cap_array.toml`, kind analog) and the open items |
 | `tests/` | unit tests of our own scripts and of the search logic; inputs and the planted faults' patches in `tests/cases/` |
 | `doc/` | design review, design notes, the array's layout (`cap_array.png`, made by `make layout-png`) |
@@ -147,9 +147,9 @@ redraws `doc/cap_array.png` from the array's GDS.
 
 | Bench | Kind | What it runs | Figures | CPU a run | Time-out |
 |---|---|---|---|---|---|
-| tune | command (`scripts/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 7 codes around the final code (widened while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv | 24 to 55 min (burst 20 to 35, window 5 to 20) | 110 min |
-| power | command (`scripts/power_bench.py`) | the macro over a burst with the RTL logic for the front end's current, and the logic alone as the kit's transistor cells for the logic's | active_current_ua | 21 min (front end) and 18 min (logic), side by side | 60 min |
-| sleep | command (`scripts/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 18 min (front end) and 4 min (logic) | 40 min |
+| tune | command (`benches/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 7 codes around the final code (widened while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv | 24 to 55 min (burst 20 to 35, window 5 to 20) | 110 min |
+| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic for the front end's current, and the logic alone as the kit's transistor cells for the logic's | active_current_ua | 21 min (front end) and 18 min (logic), side by side | 60 min |
+| sleep | command (`benches/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 18 min (front end) and 4 min (logic) | 40 min |
 | startup | deck | PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 12 to 18 min | 40 min |
 | offset | deck | tank, rectifier, bias, detector and comparator; a bisection over the field step between the A and B samples, one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain | 2 to 3 min a sample | 10 min |
 | decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | about 6 min | 25 min |
