@@ -9,9 +9,9 @@ set fixed_w [expr {round((sqrt(3100.0/4) - 0.15)/0.01)*0.01}]
 set switch_w 40
 set switch_l 0.5
 
-# Resistor segments: total length = count x segment length
-set rseg {0 {25 40} 1 {25 20} 2 {25 10} 3 {25 5} 4 {31.25 2} 5 {31.25 1}}
-set rgate {25 2}
+# Resistors: length as in the schematic, fingers of the fold
+set rbias {0 {1000 40} 1 {500 20} 2 {250 10} 3 {125 5} 4 {62.5 2} 5 {31.25 1}}
+set rgate {50 2}
 
 # Pitch and gaps (um)
 set px 23.0
@@ -25,15 +25,19 @@ set pyc [expr {2*10.99 + 5*$stripe_p + $stripe_w + 1.4}]
 
 proc um {v} { return [format "%.3fum" [expr {round($v/0.005)*0.005}]] }
 
-proc rect {layer x1 y1 x2 y2} {
+proc area {x1 y1 x2 y2} {
     box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
         [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
     paint $layer
 }
 
-proc place {cell x y} {
+proc place {cell x y {turn 0}} {
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
+    getcell $cell $turn child 0 0
 }
 
 proc tag {name layer x y} {
@@ -47,17 +51,48 @@ proc gen {cell device params} {
     sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
 }
 
+# Finger length of a folded resistor. Magic extracts a snake of n fingers
+# of length lf as n lf + 0.13 (n - 1) - 4.16 um, since its end contacts sit
+# inside the end fingers, so the fingers are sized for the schematic's l.
+proc finger {len n} {
+    if {$n == 1} {return $len}
+    return [expr {round(($len + 4.16 - 0.13*($n - 1))/$n/0.01)*0.01}]
+}
+
+# Metal 1 pad at a resistor's top end, as {y0 y1}
+proc pads {len n} {
+    if {$n == 1} {
+        set bh [expr {($len - 0.16)/2}]
+        return [list [expr {$bh + 0.025}] [expr {$bh + 2.13}]]
+    }
+    set hl [expr {[finger $len $n]/2}]
+    return [list [expr {$hl - 2.135}] [expr {$hl - 0.03}]]
+}
+
+# One resistor device, folded into n fingers. The kit's snake leaves its
+# ends in local interconnect, so they get the straight device's contacts.
+proc res_cell {cell len n} {
+    gen $cell sky130_fd_pr__res_high_po_0p35 \
+        [list l [finger $len $n] nx $n snake [expr {$n > 1}] guard 0]
+    if {$n == 1} {return}
+    lassign [pads $len $n] p0 p1
+    set xo [expr {($n - 1)*0.415}]
+    set t [expr {$n % 2 ? 1 : -1}]
+    foreach x [list -$xo $xo] s [list -1 $t] {
+        area [expr {$x - 0.095}] [expr {$s*($p0 + 0.06)}] [expr {$x + 0.095}] [expr {$s*($p1 - 0.06)}]
+        sky130::mcon_draw
+    }
+}
+
 # Device cells from the kit's generators
 gen unit_cap sky130_fd_pr__cap_mim_m3_1 [list w $unit_w l $unit_w]
 gen fixed_cap sky130_fd_pr__cap_mim_m3_1 [list w $fixed_w l $fixed_w]
 for {set k 0} {$k < 6} {incr k} {
     gen switch_$k sky130_fd_pr__nfet_g5v0d10v5 \
         [list w $switch_w l $switch_l nf [expr {$k == 0 ? 1 : 1 << ($k - 1)}] guard 1 viagb 100]
-    lassign [dict get $rseg $k] len n
-    gen rbias_$k sky130_fd_pr__res_high_po_0p35 [list l $len nx $n guard 0]
+    res_cell rbias_$k {*}[dict get $rbias $k]
 }
-lassign $rgate len n
-gen rgate sky130_fd_pr__res_high_po_0p35 [list l $len nx $n guard 0]
+res_cell rgate {*}$rgate
 
 load cap_array
 box values 0 0 0 0
@@ -108,7 +143,7 @@ set half_right [expr {9*$px + 10.78}]
 set xs [expr {$half_right + 6.0}]
 array set slice {}
 for {set k 0} {$k < 6} {incr k} {
-    set n [lindex [dict get $rseg $k] 1]
+    set n [lindex [dict get $rbias $k] 1]
     set rw [expr {$n*0.83}]
     set slice($k,rx) [expr {$xs + 1.5 + $rw/2}]
     set xv [expr {$xs + 1.5 + $rw + 1.5}]
@@ -205,30 +240,19 @@ foreach {xf s} [list $xf2 1 $xf1 -1] {
 }
 
 # Switch row
-proc pads {len} {
-    set bh [expr {($len - 0.16)/2}]
-    return [list [expr {$bh + 0.025}] [expr {$bh + 2.13}]]
-}
 
-# Series chain of a resistor cell's segments, left to right (dir = 1) or
-# right to left (-1), starting at the top (start = 1) or the bottom (-1).
-# Returns the start and end pads.
-proc chain {xc len n dir start} {
-    lassign [pads $len] p0 p1
-    set xs {}
-    for {set i 0} {$i < $n} {incr i} {
-        set col [expr {$dir > 0 ? $i : $n - 1 - $i}]
-        lappend xs [expr {$xc + ($col - ($n - 1)/2.0)*0.83}]
-    }
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set side [expr {($i % 2 == 0) ? -$start : $start}]
-        set xa [lindex $xs $i]
-        set xb [lindex $xs [expr {$i + 1}]]
-        rect m1 [expr {min($xa,$xb) - 0.125}] [expr {$side*$p0}] [expr {max($xa,$xb) + 0.125}] [expr {$side*$p1}]
-    }
-    set endside [expr {($n % 2 == 1) ? -$start : $start}]
-    return [list [lindex $xs 0] [expr {$start*$p0}] [expr {$start*$p1}] \
-                 [lindex $xs end] [expr {$endside*$p0}] [expr {$endside*$p1}]]
+# Places a resistor cell, turned by 180 degrees if turn, and returns its
+# end pads as {x y0 y1 x y0 y1}. Unturned, the first end is at the bottom
+# of the left finger and the second on the right finger, at the top after
+# an odd number of fingers.
+proc resistor {cell xc len n turn} {
+    place $cell $xc 0 [expr {$turn ? 180 : 0}]
+    lassign [pads $len $n] p0 p1
+    set xo [expr {($n - 1)*0.415}]
+    set t [expr {$n % 2 ? 1 : -1}]
+    set r [expr {$turn ? -1 : 1}]
+    return [list [expr {$xc - $r*$xo}] [expr {-$r*$p0}] [expr {-$r*$p1}] \
+                 [expr {$xc + $r*$xo}] [expr {$r*$t*$p0}] [expr {$r*$t*$p1}]]
 }
 
 proc via1_pad {x y0 y1} {
@@ -253,10 +277,7 @@ proc stack {xv s} {
 
 set xleft [expr {$half_right + 6.0}]
 for {set k 0} {$k < 6} {incr k} {
-    lassign [dict get $rseg $k] len n
-    place rbias_$k $slice($k,rx) 0
-    place rbias_$k $slice($k,ry) 0
-    place rgate $slice($k,rg) 0
+    lassign [dict get $rbias $k] len n
 
     # switch: columns of X (vias up) and Y (vias down)
     set nh [expr {$k == 0 ? 1 : 1 << ($k - 1)}]
@@ -284,26 +305,26 @@ for {set k 0} {$k < 6} {incr k} {
     set lastx [tcl::mathfunc::max {*}$xcols]
     set firsty [tcl::mathfunc::min {*}$ycols]
 
-    # RX: starts at the top of its rightmost segment
-    lassign [chain $slice($k,rx) $len $n -1 1] xa ya0 ya1 xe ye0 ye1
+    # RX, turned: starts at the top of its right finger
+    lassign [resistor rbias_$k $slice($k,rx) $len $n 1] xa ya0 ya1 xe ye0 ye1
     via1_pad $xa $ya0 $ya1
     rect m2 [expr {$xa - 0.13}] [expr {min($ya0, 16.0)}] [expr {$xa + 0.13}] 19.0
     rect m2 [expr {$xa - 0.13}] 16.0 [expr {$lastx + 0.13}] 19.0
     to_tap $xe $ye0 $ye1
     stack $slice($k,xv) 1
 
-    # RY: starts at the bottom of its leftmost segment
-    lassign [chain $slice($k,ry) $len $n 1 -1] xa ya0 ya1 xe ye0 ye1
+    # RY: starts at the bottom of its left finger
+    lassign [resistor rbias_$k $slice($k,ry) $len $n 0] xa ya0 ya1 xe ye0 ye1
     via1_pad $xa $ya0 $ya1
     rect m2 [expr {$xa - 0.13}] -19.0 [expr {$xa + 0.13}] [expr {max($ya0, -16.0)}]
     rect m2 [expr {$firsty - 0.13}] -19.0 [expr {$xa + 0.13}] -16.0
     to_tap $xe $ye0 $ye1
     stack $slice($k,yv) -1
 
-    # gate: strap over the gate contacts, out to RG; RG's far end is D
+    # gate: strap over the gate contacts, out to RG's left end; RG is
+    # turned so that both ends are at the top, and its right end is D
     set g0 [lindex $gates 0]
-    lassign [lindex $rgate 0] glen
-    lassign [chain $slice($k,rg) $glen 2 1 1] xa ya0 ya1 xe ye0 ye1
+    lassign [resistor rgate $slice($k,rg) {*}$rgate 1] xe ye0 ye1 xa ya0 ya1
     rect m1 [expr {$g0 - 0.23}] 20.16 [expr {$xa + 0.125}] 20.39
     rect m1 [expr {$xa - 0.125}] $ya0 [expr {$xa + 0.125}] 20.39
     tag G$k m1 $g0 20.27
