@@ -10,7 +10,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTEST = $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -m pytest --version >/dev/null 2>&1 && { echo $$p -m pytest; break; }; done)
 LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice
 
-.PHONY: all setup logic layout layout-png burst unit test signoff clean
+.PHONY: all setup logic layout layout-png burst tune-cells unit test signoff clean
 
 all: logic
 
@@ -52,7 +52,14 @@ doc/cap_array.png: build/layout/cap_array.gds scripts/layout_png.py
 burst: logic layout
 	signoff sim signoff/gistank_tuner.toml tune --corner tt
 
-unit:
+# The tune bench with the phase cells as the kit's transistor cells, at
+# 5 pF, for the equivalence runs against the digital phase gates
+CORNER ?= tt
+tune-cells: logic layout
+	TUNE_PHASE=cells signoff sim signoff/gistank_tuner.toml tune --corner $(CORNER) --at coffset=5p
+
+# The bench runners' tests read the synthesised phase cells
+unit: logic
 	@test -n "$(PYTEST)" || { echo "unit: no Python with pytest; run make setup" >&2; exit 1; }
 	$(PYTEST) -q tests
 

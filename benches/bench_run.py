@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -52,3 +53,9 @@ def run_ngspice(text, folder, name):
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice failed: {(errors or ['exit ' + str(result.returncode)])[0]}")
     return parse_figures(output)
+
+
+def cpu_seconds():
+    """CPU time of the simulators this bench has run, for the README's table."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -1,7 +1,6 @@
-startup: bias and detector settling after PD release, field on
+* startup: bias and detector settling after PD release, field on
 .include $ROOT/benches/field.spice
-.include $ROOT/benches/tuner_logic_cosim.spice
-.include $ROOT/build/logic/tuner_phase.spice
+.include $ROOT/benches/tuner_logic_gates.spice
 .include $ROOT/circuits/cap_bank.spice
 .model tuner_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tuner_search.vvp"]
 
@@ -12,14 +11,14 @@ startup: bias and detector settling after PD release, field on
 * and the held value's phase-dependent sawtooth (design notes) beats with
 * it by several mV; the 1 mV band of the plan does not hide that.
 .param tclk=2u
-* POR_N rises 15.5 us into the run at ss, 0 C, the slowest corner, so PD is
-* released 1 us before the tenth edge, at 18 us.
-.param release={9 * tclk}
+* POR_N rises 12.4 us into the run at ss, 0 C, the slowest corner, after a
+* 1 us supply ramp, so PD is released 1 us before the eighth edge, at 14 us.
+.param release={7 * tclk}
 .csparam t_release={release}
 .csparam t_clk={tclk}
 .csparam vdd_v={vdd}
 
-vsup vdd_s 0 PWL(0 0 5u {vdd})
+vsup vdd_s 0 PWL(0 0 1u {vdd})
 rsup vdd_s vdd 1
 vclk clk_s 0 PULSE(0 {vdd} 1u 2n 2n {tclk / 2 - 2n} {tclk})
 rclk clk_s clk 100
@@ -41,13 +40,12 @@ xcmp ca cb cmp_clk result ready vdd 0 comparator
 vbias_meter vdd vdd_bias 0
 xbias en vbn vbdiv por_n vdd_bias 0 bias
 
-* search logic, as tuner_logic but with its own clock
+* search logic, as tuner_logic but with its own clock; the phase gates are
+* digital (benches/phase_gates.py) and take the RTL's outputs directly
 ain [clk_rtl pd por_n result] [d_clk d_pd d_por_n d_result] tuner_in
 artl [d_clk d_pd d_por_n d_result] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_en d_sa d_sb d_dec d_park d_hold d_done] tuner_rtl
-aout [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_en d_sa d_sb d_dec d_park d_hold d_done]
-+ [c5_i c4_i c3_i c2_i c1_i c0_i en_i sa sb dec park hold done_i] tuner_out
-xphase clk c5_i c4_i c3_i c2_i c1_i c0_i en_i sa sb dec park hold done_i ready
-+ c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd 0 tuner_phase
+xphase clk d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_en d_sa d_sb d_dec d_park d_hold d_done ready
++ c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd 0 tuner_phase_gates
 
 cload vrect 0 200p
 iload vrect 0 10u

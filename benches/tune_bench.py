@@ -10,16 +10,31 @@ import os
 import pathlib
 import sys
 
-from bench_run import ROOT, BenchError, deck_text, require, run_ngspice
+from bench_run import ROOT, BenchError, cpu_seconds, deck_text, require, run_ngspice
+from phase_gates import PhaseGateError, prepare
+
 
 BURST = ROOT / "benches" / "tune_burst.sp"
 WINDOW = ROOT / "benches" / "tune_window.sp"
-HALF_WIDTH = 3
+HALF_WIDTH = 2
 LAST_CODE = 63
-CLOCK_DELAY = 1e-6
 CLOCK_PERIOD = 2e-6
+CARRIER = 1 / 13.56e6
+# PD is released once POR_N is up at the slowest corner (12.4 us at ss after
+# a 1 us supply ramp), 95 carrier periods earlier than the 20 us of earlier
+# runs, and the clock moves with it, so every clock edge after the release
+# meets the carrier at the phase that it met before.
+RAMP = 1e-6
+RELEASE = 20e-6 - 95 * CARRIER
+CLOCK_DELAY = 1e-6 - 95 * CARRIER + 4 * CLOCK_PERIOD
 SETTLE = 30e-6
+# The reference holds each code until its swing is steady, and no longer than
+# the 12 us it was always read at
 HOLD = 12e-6
+HOLD_MIN = 6e-6
+CHECK = 2e-6
+STEADY = 1e-3
+STEADY_SPAN = 4e-6
 SEARCH_CYCLES = 12
 # VSUP and TAP are read over DRIFT_SPAN after the tuned swing, each averaged
 # over four carrier periods
@@ -109,13 +124,29 @@ def tune_figures(final_code, tuned_swing, swings):
     }
 
 
+def logic_includes(folder, header, netlist, vdd):
+    """The search logic's decks: RTL with the phase gating as digital gates,
+    or with TUNE_PHASE=cells as the kit's transistor cells (equivalence runs)."""
+    if os.environ.get("TUNE_PHASE", "gates") == "cells":
+        print("phase_gates = 0")
+        return ["benches/tuner_logic_cosim.spice", "build/logic/tuner_phase.spice"]
+    if os.environ.get("TUNE_PHASE", "gates") != "gates":
+        raise BenchError(f"TUNE_PHASE is {os.environ['TUNE_PHASE']}, not gates or cells")
+    path, delays = prepare(folder, header, netlist, vdd, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    print("phase_gates = 1")
+    for name, (rise, fall) in delays.items():
+        print(f"gate {name} rise {1e12 * rise:.1f} ps fall {1e12 * fall:.1f} ps")
+    return ["benches/tuner_logic_gates.spice", str(path)]
+
+
 def burst_control(vdd):
     half = vdd / 2
     pins = [f"c{bit}" for bit in range(6)]
     supplies = [dut_node("xbank.xdriver.vsup"), dut_node("xbank.tap")]
-    saved = ["la", "lb", "done", "xdut.rect_hold", "xdut.result"] + pins + [dut_node(node) for node in SLOW_NODES]
+    saved = (["la", "lb", "done", "clk", "xdut.rect_hold", "xdut.result", "xdut.cmp_clk", "xdut.ready", "xdut.rst"]
+             + pins + [dut_node(node) for node in SLOW_NODES])
     lines = [".control", "set num_threads=1", "save " + " ".join(saved),
-             f"tran 2n {SETTLE + 76e-6:.6g} 0 2n",
+             f"tran 2n {RELEASE + 56e-6 + SETTLE:.6g} 0 2n",
              f"meas tran t_search when v(xdut.rect_hold)={half:.6g} rise=1",
              f"meas tran t_done when v(done)={half:.6g} rise=1",
              "meas tran vrect_search find v(vrect) at=$&t_search",
@@ -143,6 +174,10 @@ def burst_control(vdd):
         if cycle % 2 == 1:
             lines.append(f"let t_result = t_start + {(cycle + 1) * CLOCK_PERIOD + 0.25 * CLOCK_PERIOD:.6g}")
             lines.append(f"meas tran result{cycle // 2} find v(xdut.result) at=$&t_result")
+            # Hand-over on the decision edge: strobe, READY, then P's reset
+            lines.append(f"let t_edge = t_start + {(cycle + 1) * CLOCK_PERIOD:.6g}")
+            for name, node in [("clk", "clk"), ("strobe", "xdut.cmp_clk"), ("ready", "xdut.ready"), ("close", "xdut.rst")]:
+                lines.append(f"meas tran {name}{cycle // 2} when v({node})={half:.6g} rise=1 td=$&t_edge")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -173,15 +208,31 @@ def search_sequence(burst, vdd):
 
 
 def window_control(codes, states):
+    """Each code held until its swing moves by under STEADY over the last
+    STEADY_SPAN, checked every CHECK from HOLD_MIN, and for HOLD at most."""
     lines = [".control", "set num_threads=1", "save la lb"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"tran 2n {HOLD:.6g} 0 2n",
-                  "let vd = v(la) - v(lb)",
-                  f"meas tran swing_{code} max vd from={HOLD - 0.3e-6:.6g} to={HOLD - 0.02e-6:.6g}"]
+        lines += [f"alterparam code={code}", "reset", "delete all", f"let t_hold = {HOLD_MIN:.6g}",
+                  "stop when time > $&t_hold", f"tran 2n {HOLD:.6g} 0 2n"]
+        lines += _swing_check()
+        lines += [f"while steady eq 0 and t_hold lt {HOLD - CHECK / 2:.6g}",
+                  f"let t_hold = t_hold + {CHECK:.6g}", "delete all", "stop when time > $&t_hold", "resume"]
+        lines += _swing_check()
+        lines += ["end", f"echo \"swing_{code} = $&swing_now\"", f"echo \"hold_{code} = $&t_hold\""]
     lines += [".endc", ".end", ""]
     initial = [f".ic v({node if node == 'vrect' else 'xref.' + node})={value:.6g}"
                for node, value in zip(SLOW_NODES, states)]
     return "\n".join(initial) + "\n" + "\n".join(lines)
+
+
+def _swing_check():
+    """Swing over the last 0.3 us against the same STEADY_SPAN earlier."""
+    return ["let t_to = t_hold - 0.02u", "let t_from = t_hold - 0.3u",
+            f"let t_to0 = t_to - {STEADY_SPAN:.6g}", f"let t_from0 = t_from - {STEADY_SPAN:.6g}",
+            "let vd = v(la) - v(lb)",
+            "meas tran swing_now max vd from=$&t_from to=$&t_to",
+            "meas tran swing_then max vd from=$&t_from0 to=$&t_to0",
+            f"let steady = abs(swing_now - swing_then) lt {STEADY:.6g} * swing_now"]
 
 
 def main():
@@ -194,10 +245,12 @@ def main():
         print(f"tune_bench: {missing} is not set", file=sys.stderr)
         return 2
     params = {"coffset": coffset, "clock_delay": CLOCK_DELAY, "clock_period": CLOCK_PERIOD,
+              "ramp": RAMP, "release": RELEASE,
               "vrect_start": os.environ.get("SIGNOFF_VRECT_START", "3")}
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        burst = run_ngspice(deck_text(BURST, header, netlist, params, burst_control(vdd)), folder, "burst")
+        logic = logic_includes(folder, header, netlist, vdd)
+        burst = run_ngspice(deck_text(BURST, header, netlist, params, burst_control(vdd), logic), folder, "burst")
         t_search, t_done, tuned, vrect_search = require(
             burst, ["t_search", "t_done", "tuned_swing", "vrect_search"], "the burst")
         levels = require(burst, [f"level_c{bit}" for bit in range(6)], "the burst")
@@ -215,20 +268,26 @@ def main():
         decided = applied_codes(codes, results)
         if decided != final:
             raise BenchError(f"final code {final}, the decisions call for {decided}")
+        for index in range(SEARCH_CYCLES // 2):
+            edge, strobe, ready, close = require(
+                burst, [f"{name}{index}" for name in ("clk", "strobe", "ready", "close")], "the burst")
+            print(f"decision {index} strobe {1e9 * (strobe - edge):.3f} ns ready {1e9 * (ready - edge):.3f} ns"
+                  f" close {1e9 * (close - edge):.3f} ns")
         # A row of our own holds this within 10 mV, so that the swings are read settled
         print(f"supply_drift_mv = {1e3 * settled_supplies(burst):.6g}")
 
-        swings = {}
+        swings, holds = {}, {}
         codes = window_codes(final)
         while codes:
             window = run_ngspice(deck_text(WINDOW, header, netlist, {"coffset": coffset},
                                            window_control(codes, states)), folder, f"window{min(codes)}")
             swings.update(zip(codes, require(window, [f"swing_{code}" for code in codes], "the window")))
+            holds.update(zip(codes, require(window, [f"hold_{code}" for code in codes], "the window")))
             codes = widening(swings)
         for code in sorted(swings):
-            print(f"window code {code} swing {swings[code]:.6g}")
+            print(f"window code {code} swing {swings[code]:.6g} held {1e6 * holds[code]:.3g} us")
         figures = tune_figures(final, tuned, swings)
-    except (OSError, ValueError, KeyError, BenchError) as error:
+    except (OSError, ValueError, KeyError, BenchError, PhaseGateError) as error:
         print(f"tune_bench: {error}", file=sys.stderr)
         return 1
     if figures is None:
@@ -237,6 +296,7 @@ def main():
         return 0
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -1,16 +1,12 @@
 * tune burst: the macro from PD release to DONE, then its tuned swing
 .include $ROOT/benches/field.spice
-.include $ROOT/benches/tuner_logic_cosim.spice
-.include $ROOT/build/logic/tuner_phase.spice
 .include $ROOT/circuits/cap_bank.spice
 .include $ROOT/circuits/tuner_front.spice
 .include $ROOT/circuits/gistank_tuner.spice
 .model tuner_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tuner_search.vvp"]
 
-.param release=20u
-
 * supply ramp, clock and power-down
-vsup vdd_s 0 PWL(0 0 5u {vdd})
+vsup vdd_s 0 PWL(0 0 {ramp} {vdd})
 rsup vdd_s vdd 1
 vclk clk_s 0 PULSE(0 {vdd} {clock_delay} 2n 2n {clock_period/2-2n} {clock_period})
 rclk clk_s clk 100

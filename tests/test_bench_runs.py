@@ -28,7 +28,9 @@ BURST = "\n".join([
     "vsup_read = 3.102", "vsup_end = 3.1", "tap_read = 0.998", "tap_end = 1.0",
 ] + [f"level_c{bit}             =  {level}" for bit, level in enumerate([0, 0, 0, 1.8, 0, 1.8])]
   + [f"state_{index}             =  1.0" for index in range(17)]
-  + search_lines(40))
+  + search_lines(40)
+  + [f"{name}{index} = {5e-5 + 4e-6 * index + delay}" for index in range(6)
+     for name, delay in [("clk", 1e-9), ("strobe", 2.5e-9), ("ready", 8e-9), ("close", 9e-9)]])
 
 
 def run_bench(tmp_path, script, answers, args=(), vdd="1.8"):
@@ -56,7 +58,7 @@ def figures(output):
 
 def test_tune_bench_end_to_end(tmp_path):
     window = window_peaking_at(42, range(35, 46))
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10"})
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
     assert out["final_code"] == 40
@@ -69,21 +71,21 @@ def test_tune_bench_end_to_end(tmp_path):
 
 def test_tune_bench_widens_the_window_to_the_peak(tmp_path):
     window = window_peaking_at(46, range(30, 55))
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10"})
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
     assert out["best_code"] == 46
     assert out["code_error_lsb"] == 6
-    # 37 to 43, then 44 to 46 with the peak on the edge again, then 47 to 49
-    assert "window code 49 swing" in result.stdout
-    assert "window code 50 swing" not in result.stdout
-    assert "window code 36 swing" not in result.stdout
+    # 38 to 42, then 43 and 44, 45 and 46 with the peak on the edge again, then 47 and 48
+    assert "window code 48 swing" in result.stdout
+    assert "window code 49 swing" not in result.stdout
+    assert "window code 37 swing" not in result.stdout
 
 
 def test_tune_bench_fails_on_a_dropped_code(tmp_path):
     window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("\n".join(search_lines(40)), "\n".join(search_lines(40, dropped=7)))
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10"})
     assert result.returncode == 1
     assert "search cycle 7" in result.stderr
 
@@ -91,7 +93,7 @@ def test_tune_bench_fails_on_a_dropped_code(tmp_path):
 def test_tune_bench_prints_the_supply_drift(tmp_path):
     window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("tap_read = 0.998", "tap_read = 0.95")
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10"})
     assert result.returncode == 0, result.stderr
     assert abs(figures(result.stdout)["supply_drift_mv"] - 50) < 1e-6
 
@@ -99,21 +101,21 @@ def test_tune_bench_prints_the_supply_drift(tmp_path):
 def test_tune_bench_fails_without_a_supply_reading(tmp_path):
     window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("tap_read = 0.998", "tap_read = 0.9.8")
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10"})
     assert result.returncode == 1
     assert "tap_read" in result.stderr
 
 
 def test_tune_bench_fails_on_a_missing_swing(tmp_path):
     window = window_peaking_at(42, [code for code in range(35, 46) if code != 40])
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10"})
     assert result.returncode == 1
     assert "swing_40" in result.stderr
 
 
 def test_tune_bench_fails_on_a_garbled_burst(tmp_path):
     garbled = BURST.replace("t_done              =  7.000333e-05", "t_done = nan")
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": garbled, "tune_window": {}})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": garbled, "tune_window": {}, "phase": "measures=1e-10"})
     assert result.returncode == 1
 
 
@@ -143,3 +145,18 @@ def test_power_bench_fails_without_a_current(tmp_path):
     result = run_bench(tmp_path, "power_bench.py", {"power_burst": partial, "power_logic": partial})
     assert result.returncode == 1
     assert "i_logic" in result.stderr
+
+
+def test_startup_bench_passes_the_deck_figures_on(tmp_path):
+    deck = "bias_current_ua = 2.1\nheld_final_v = 0.41\nstartup: held value still moving at the end of the hold"
+    result = run_bench(tmp_path, "startup_bench.py", {"startup": deck, "phase": "measures=1e-10"})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["bias_current_ua"] == 2.1
+    assert "startup: held value still moving" in result.stdout
+    assert "d_buffer(rise_delay=1e-10 fall_delay=1e-10)" in (tmp_path / "tuner_phase_gates.spice").read_text()
+
+
+def test_startup_bench_fails_without_gate_delays(tmp_path):
+    result = run_bench(tmp_path, "startup_bench.py", {"startup": "bias_current_ua = 2.1"})
+    assert result.returncode == 1
+    assert "phase_delays" in result.stderr

@@ -36,21 +36,21 @@ def test_nan_figure_fails():
 
 
 def test_window_is_clipped_at_the_bank_ends():
-    assert tune_bench.window_codes(33) == list(range(30, 37))
-    assert tune_bench.window_codes(1) == list(range(0, 5))
-    assert tune_bench.window_codes(62) == list(range(59, 64))
+    assert tune_bench.window_codes(33) == list(range(31, 36))
+    assert tune_bench.window_codes(1) == list(range(0, 4))
+    assert tune_bench.window_codes(62) == list(range(60, 64))
 
 
 def test_window_widens_past_the_edge_that_holds_the_peak():
-    assert tune_bench.widening(swings_peaking_at(40, range(30, 37))) == [37, 38, 39]
-    assert tune_bench.widening(swings_peaking_at(20, range(30, 37))) == [27, 28, 29]
-    assert tune_bench.widening(swings_peaking_at(33, range(30, 37))) == []
+    assert tune_bench.widening(swings_peaking_at(40, range(31, 36))) == [36, 37]
+    assert tune_bench.widening(swings_peaking_at(20, range(31, 36))) == [29, 30]
+    assert tune_bench.widening(swings_peaking_at(33, range(31, 36))) == []
 
 
 def test_window_stops_widening_at_the_bank_ends():
     assert tune_bench.widening(swings_peaking_at(70, range(57, 64))) == []
     assert tune_bench.widening(swings_peaking_at(-3, range(0, 4))) == []
-    assert tune_bench.widening(swings_peaking_at(70, range(55, 62))) == [62, 63]
+    assert tune_bench.widening(swings_peaking_at(70, range(56, 62))) == [62, 63]
 
 
 def search_of(final):

@@ -17,5 +17,10 @@ if isinstance(reply, dict):
     for code in re.findall(r"alterparam code=(\d+)", deck):
         if code in reply:
             print(f"swing_{code}            =  {reply[code]} at=  1.19e-05")
+            print(f"hold_{code} = 1.2e-05")
+elif reply.startswith("measures="):
+    # delay decks: every measure of the deck at one value
+    for name in re.findall(r"^\.measure tran (\S+)", deck, re.MULTILINE):
+        print(f"{name.lower()} = {reply.split('=')[1]}")
 else:
     print(reply)
