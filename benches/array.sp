@@ -1,12 +1,16 @@
 * cap_array alone: capacitance per code at 13.56 MHz, and the halves' capacitance to substrate
 
-.param vgate = 3.9
-.param vtap = 1.3
+* Gate level as the bank's driver gives it with the pump running and VRECT
+* below it (bank deck, VRECT 1.5 V: VSUP 3.33, 3.09 and 3.54 V at tt, ss
+* and ff, told apart here by vdd), and TAP at the divider's VSUP/3, where it
+* sits while no switch-node junction conducts, as under this deck's 1 V drive.
+.param vgate = {vdd < 1.7 ? 3.09 : vdd > 1.9 ? 3.54 : 3.33}
+.param vtap = {vgate / 3}
 
 * Bias node, as the bank's driver holds it
 VTAP tap 0 {vtap}
 
-* Gates through the gate resistors: 3.9 V on, 0 V off
+* Gates through the gate resistors: VSUP on, 0 V off
 VCODE code 0 0
 BD0 d0 0 V = {vgate}*(floor(v(code)/1 + 0.01) - 2*floor(v(code)/2 + 0.01))
 BD1 d1 0 V = {vgate}*(floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01))

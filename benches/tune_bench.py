@@ -16,7 +16,11 @@ from phase_gates import PhaseGateError, prepare
 
 BURST = ROOT / "benches" / "tune_burst.sp"
 WINDOW = ROOT / "benches" / "tune_window.sp"
-HALF_WIDTH = 2
+# Three codes around the final code, two more beyond an edge that holds the
+# largest swing: the swing is concave in the code near its peak (0.3 to 1.6 %
+# a code at 5 pF), and the search lands within a code of it
+HALF_WIDTH = 1
+WIDEN = 2
 LAST_CODE = 63
 CLOCK_PERIOD = 2e-6
 CARRIER = 1 / 13.56e6
@@ -75,9 +79,9 @@ def widening(swings):
     best_code = max(sorted(swings), key=lambda code: swings[code])
     low, high = min(swings), max(swings)
     if best_code == low and low > 0:
-        return list(range(max(low - HALF_WIDTH, 0), low))
+        return list(range(max(low - WIDEN, 0), low))
     if best_code == high and high < LAST_CODE:
-        return list(range(high + 1, min(high + HALF_WIDTH, LAST_CODE) + 1))
+        return list(range(high + 1, min(high + WIDEN, LAST_CODE) + 1))
     return []
 
 

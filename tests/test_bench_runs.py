@@ -76,10 +76,10 @@ def test_tune_bench_widens_the_window_to_the_peak(tmp_path):
     out = figures(result.stdout)
     assert out["best_code"] == 46
     assert out["code_error_lsb"] == 6
-    # 38 to 42, then 43 and 44, 45 and 46 with the peak on the edge again, then 47 and 48
-    assert "window code 48 swing" in result.stdout
-    assert "window code 49 swing" not in result.stdout
-    assert "window code 37 swing" not in result.stdout
+    # 39 to 41, then two codes at a time while the peak is on the edge, to 47
+    assert "window code 47 swing" in result.stdout
+    assert "window code 48 swing" not in result.stdout
+    assert "window code 38 swing" not in result.stdout
 
 
 def test_tune_bench_fails_on_a_dropped_code(tmp_path):

@@ -36,15 +36,15 @@ def test_nan_figure_fails():
 
 
 def test_window_is_clipped_at_the_bank_ends():
-    assert tune_bench.window_codes(33) == list(range(31, 36))
-    assert tune_bench.window_codes(1) == list(range(0, 4))
-    assert tune_bench.window_codes(62) == list(range(60, 64))
+    assert tune_bench.window_codes(33) == [32, 33, 34]
+    assert tune_bench.window_codes(0) == [0, 1]
+    assert tune_bench.window_codes(63) == [62, 63]
 
 
 def test_window_widens_past_the_edge_that_holds_the_peak():
-    assert tune_bench.widening(swings_peaking_at(40, range(31, 36))) == [36, 37]
-    assert tune_bench.widening(swings_peaking_at(20, range(31, 36))) == [29, 30]
-    assert tune_bench.widening(swings_peaking_at(33, range(31, 36))) == []
+    assert tune_bench.widening(swings_peaking_at(40, range(32, 35))) == [35, 36]
+    assert tune_bench.widening(swings_peaking_at(20, range(32, 35))) == [30, 31]
+    assert tune_bench.widening(swings_peaking_at(33, range(32, 35))) == []
 
 
 def test_window_stops_widening_at_the_bank_ends():
