@@ -50,7 +50,8 @@ xphase clk d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_en d_sa d_sb d_dec d_park d_hold d_do
 cload vrect 0 200p
 iload vrect 0 10u
 
-.ic v(vrect)=3
+* sleeping pump: VCP on VRECT (see the tune burst)
+.ic v(vrect)=3 v(xbank.xdriver.vcp)=3
 
 .control
 set num_threads=1

@@ -19,4 +19,7 @@ cload vrect 0 200p
 iload vrect 0 10u
 cpin_done done 0 50f
 
-.ic v(vrect)={vrect_start}
+* The sleeping pump holds VCP on VRECT. Left to the operating point, with VDD
+* at 0 its hold capacitor is undefined: one netlist found 0.68 V and another
+* 3.0 V, and TAP carried the difference through the whole burst.
+.ic v(vrect)={vrect_start} v(xdut.xfront.xbank.xdriver.vcp)={vrect_start}
