@@ -4,28 +4,41 @@ or with "sleep" in power-down with CLK running.
 
 The kit's transistor cells of the logic with the front end take over 45
 minutes a burst in ngspice, with the field on or off, so we run each case
-twice at once: the whole macro with the logic as RTL in d_cosim, for the
-front end's current, and the logic alone as transistor cells, driven and
-loaded as in the macro, for the logic's. The row reads their sum.
+twice, one run after the other: the whole macro with the logic as RTL in
+d_cosim, for the front end's current, and the logic alone as transistor
+cells, driven and loaded as in the macro, for the logic's. The row reads
+their sum.
 """
+import math
 import os
 import pathlib
 import sys
-import threading
 
-from bench_run import ROOT, BenchError, deck_text, require, run_ngspice
+from bench_run import ROOT, BenchError, cpu_seconds, deck_text, require, run_ngspice
+from phase_gates import PhaseGateError, prepare
 
 BURST = ROOT / "benches" / "power_burst.sp"
 LOGIC = ROOT / "benches" / "power_logic.sp"
-RELEASE = 20e-6
-STOP = 82e-6
+# A 1 us supply ramp; POR_N rises by 12.4 us at every corner, 9.1 us at tt
+RAMP = 1e-6
+POR = 9.1e-6
+RELEASE = 12e-6
+# Only a run that never reaches DONE goes this far
+STOP = 74e-6
 # Power-down: two whole clock periods after the power-on reset at every corner
-SLEEP_FROM = 16e-6
-SLEEP_TO = 20e-6
+SLEEP_FROM = 13e-6
+SLEEP_TO = 17e-6
+# CLK of both decks
+CLK_DELAY = 1e-6
+CLK_PERIOD = 2e-6
 
 
-# The tank needs 2 ns steps; the logic alone steps as its edges allow.
-STEP = {"front": "2n {stop} 0 2n", "logic": "10n {stop}"}
+# The tank needs 2 ns steps; the logic alone steps as its edges allow. With
+# trtol 1 its current at tt read 0.4829, 0.4834 and 0.4830 uA at a maximum
+# step of 100, 50 and 10 ns. The flops' crowbar current on the 2 ns CLK edges
+# is not resolved, though: in power-down at ff it read 0.370, 0.452, 0.439
+# and 0.383 uA at 10, 1, 0.5 and 0.25 ns.
+STEP = {"front": "2n {stop} 0 2n", "logic": "50n {stop}"}
 
 
 def control(vdd, run="front", sleep=False):
@@ -33,12 +46,31 @@ def control(vdd, run="front", sleep=False):
         stop, start, end = SLEEP_TO, f"{SLEEP_FROM:.6g}", f"{SLEEP_TO:.6g}"
     else:
         stop, start, end = STOP, f"{RELEASE:.6g}", "$&t_done"
-    lines = [".control", "set num_threads=1", f"save done vmeter_{run}#branch",
-             "tran " + STEP[run].format(stop=f"{stop:.6g}")]
+    lines = [".control", "set num_threads=1", f"save done vmeter_{run}#branch"]
+    if not sleep:
+        # Nothing after DONE is measured
+        lines.append(f"stop when v(done)>{vdd / 2:.6g}")
+    lines.append("tran " + STEP[run].format(stop=f"{stop:.6g}"))
     if not sleep:
         lines.append(f"meas tran t_done when v(done)={vdd / 2:.6g} rise=1")
     lines += [f"meas tran i_{run} avg vmeter_{run}#branch from={start} to={end}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def clk_edge(time):
+    """CLK edges, rising and falling, up to time; the first rising edge is 1."""
+    if time < CLK_DELAY:
+        return 0
+    return math.floor((time - CLK_DELAY) / (CLK_PERIOD / 2)) + 1
+
+
+def same_done_edge(t_front, t_logic):
+    """Both runs must reach DONE on one CLK edge, or their bursts differ."""
+    front, logic = clk_edge(t_front), clk_edge(t_logic)
+    if front != logic:
+        raise BenchError(f"the logic run reached DONE on CLK edge {logic} ({1e6 * t_logic:.4g} us), "
+                         f"the front-end run on edge {front} ({1e6 * t_front:.4g} us)")
+    return front
 
 
 def active_current(front, logic):
@@ -60,35 +92,31 @@ def main():
         return 2
     sleep = sys.argv[1:] == ["sleep"]
     # In power-down PD is never released
-    release = 1 if sleep else RELEASE
+    params = {"release": 1 if sleep else RELEASE, "clk_delay": CLK_DELAY, "clk_period": CLK_PERIOD,
+              "ramp": RAMP, "por": POR}
     ending = {run: control(vdd, run, sleep) for run in STEP}
-    decks = {
-        "front": deck_text(BURST, header, netlist, {"release": release}, ending["front"],
-                           ["benches/tuner_logic_cosim.spice", "build/logic/tuner_phase.spice"]),
-        "logic": deck_text(LOGIC, header, netlist, {"release": release}, ending["logic"]),
-    }
-    results, errors = {}, []
-
-    def run(name):
-        try:
-            results[name] = run_ngspice(decks[name], folder, name)
-        except (OSError, BenchError) as error:
-            errors.append(str(error))
-
-    threads = [threading.Thread(target=run, args=(name,)) for name in decks]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
     try:
-        if errors:
-            raise BenchError("; ".join(errors))
-        # In power-down there is no DONE; the window is fixed
-        wanted = [] if sleep else ["t_done"]
-        front, *t_front = require(results["front"], ["i_front"] + wanted, "the front-end run")
-        logic, *t_logic = require(results["logic"], ["i_logic"] + wanted, "the logic run")
+        gates, _ = prepare(folder, header, netlist, vdd, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    except (OSError, BenchError, PhaseGateError) as error:
+        print(f"power_bench: {error}", file=sys.stderr)
+        return 1
+    decks = {
+        "front": deck_text(BURST, header, netlist, params, ending["front"],
+                           ["benches/tuner_logic_gates.spice", str(gates)]),
+        "logic": deck_text(LOGIC, header, netlist, params, ending["logic"]),
+    }
+    # In power-down there is no DONE; the window is fixed
+    wanted = [] if sleep else ["t_done"]
+    try:
+        # One run at a time
+        front, *t_front = require(run_ngspice(decks["front"], folder, "front"),
+                                  ["i_front"] + wanted, "the front-end run")
+        logic, *t_logic = require(run_ngspice(decks["logic"], folder, "logic"),
+                                  ["i_logic"] + wanted, "the logic run")
+        if not sleep:
+            same_done_edge(t_front[0], t_logic[0])
         total = active_current(front, logic)
-    except BenchError as error:
+    except (OSError, BenchError) as error:
         print(f"power_bench: {error}", file=sys.stderr)
         return 1
     print(f"front_current_ua = {1e6 * front:.6g}")
@@ -96,10 +124,10 @@ def main():
     if sleep:
         print(f"powerdown_current_ua = {total:.6g}")
     else:
-        # Each run is averaged over its own burst, which need not be equal
         print(f"burst_us = {1e6 * (t_front[0] - RELEASE):.6g}")
         print(f"logic_burst_us = {1e6 * (t_logic[0] - RELEASE):.6g}")
         print(f"active_current_ua = {total:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -7,11 +7,11 @@
 * The macro's two levels are wired here by hand, as in gistank_tuner, so that
 * each draws through its own meter.
 
-vsup vdd_s 0 PWL(0 0 5u {vdd})
+vsup vdd_s 0 PWL(0 0 {ramp} {vdd})
 rsup vdd_s vdd 1
 vmeter_front vdd vdd_front 0
 vmeter_logic vdd vdd_logic 0
-vclk clk_s 0 PULSE(0 {vdd} 1u 2n 2n 998n 2u)
+vclk clk_s 0 PULSE(0 {vdd} {clk_delay} 2n 2n {clk_period/2-2n} {clk_period})
 rclk clk_s clk 100
 vpd pd_s 0 PWL(0 {vdd} {release} {vdd} {release+2n} 0)
 rpd pd_s pd 100
@@ -34,4 +34,5 @@ cw_cmp_clk cmp_clk 0 10f
 cw_hold rect_hold 0 10f
 cw_por por_n 0 5f
 
-.ic v(vrect)=3
+* sleeping pump: VCP on VRECT (see the tune burst)
+.ic v(vrect)=3 v(xfront.xbank.xdriver.vcp)=3

@@ -5,14 +5,21 @@
 * reports READY two delay cells after its strobe.
 .include $ROOT/build/logic/tuner_logic_cells.spice
 
-vsup vdd_s 0 PWL(0 0 5u {vdd})
+* ngspice tightens the step control (trtol 1) only in decks with XSPICE
+* devices, such as the front end's. At its default of 7 this deck crossed
+* CLK edges in steps of 0.5 ns, and flops settled in the wrong state: the
+* state flop SEARCH set on a falling edge with its D low, and DONE came ten
+* cycles early. Gear at the default skipped a search count instead.
+.options trtol=1
+
+vsup vdd_s 0 PWL(0 0 {ramp} {vdd})
 rsup vdd_s vdd 1
 vmeter_logic vdd vdd_logic 0
-vclk clk_s 0 PULSE(0 {vdd} 1u 2n 2n 998n 2u)
+vclk clk_s 0 PULSE(0 {vdd} {clk_delay} 2n 2n {clk_period/2-2n} {clk_period})
 rclk clk_s clk 100
 vpd pd_s 0 PWL(0 {vdd} {release} {vdd} {release+2n} 0)
 rpd pd_s pd 100
-vpor por_s 0 PWL(0 0 12u 0 12.002u {vdd})
+vpor por_s 0 PWL(0 0 {por} 0 {por+2n} {vdd})
 rpor por_s por_n 1k
 vres res_s 0 PULSE(0 {vdd} 1.05u 2n 2n 3.996u 8u)
 rres res_s result 1k

@@ -125,8 +125,8 @@ def test_tune_bench_fails_when_ngspice_fails(tmp_path):
 
 
 def test_power_bench_sums_both_runs(tmp_path):
-    reply = "t_done = 7.0e-05\ni_front = 3.1e-06\ni_logic = 0.4e-06"
-    result = run_bench(tmp_path, "power_bench.py", {"power_burst": reply, "power_logic": reply})
+    reply = "t_done = 6.2e-05\ni_front = 3.1e-06\ni_logic = 0.4e-06"
+    result = run_bench(tmp_path, "power_bench.py", {"power_burst": reply, "power_logic": reply, "phase": "measures=1e-10"})
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
     assert abs(out["active_current_ua"] - 3.5) < 1e-6
@@ -135,14 +135,14 @@ def test_power_bench_sums_both_runs(tmp_path):
 
 def test_power_bench_sleep_reads_powerdown(tmp_path):
     reply = "i_front = 0.2e-06\ni_logic = 0.3e-06"
-    result = run_bench(tmp_path, "power_bench.py", {"power_burst": reply, "power_logic": reply}, ["sleep"])
+    result = run_bench(tmp_path, "power_bench.py", {"power_burst": reply, "power_logic": reply, "phase": "measures=1e-10"}, ["sleep"])
     assert result.returncode == 0, result.stderr
     assert abs(figures(result.stdout)["powerdown_current_ua"] - 0.5) < 1e-6
 
 
 def test_power_bench_fails_without_a_current(tmp_path):
     partial = "t_done = 7.0e-05\ni_front = 3.1e-06"
-    result = run_bench(tmp_path, "power_bench.py", {"power_burst": partial, "power_logic": partial})
+    result = run_bench(tmp_path, "power_bench.py", {"power_burst": partial, "power_logic": partial, "phase": "measures=1e-10"})
     assert result.returncode == 1
     assert "i_logic" in result.stderr
 

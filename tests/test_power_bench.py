@@ -1,4 +1,7 @@
+import json
+import os
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -24,9 +27,75 @@ def test_a_level_drawing_nothing_or_backwards_fails():
 def test_control_measures_from_release_to_done():
     text = power_bench.control(1.8)
     assert "when v(done)=0.9 rise=1" in text
-    assert "from=2e-05 to=$&t_done" in text
+    assert "from=1.2e-05 to=$&t_done" in text
     assert "vmeter_logic" not in text
     assert "vmeter_logic#branch" in power_bench.control(1.8, "logic")
+
+
+@pytest.mark.parametrize("run", ["front", "logic"])
+def test_burst_runs_stop_at_done(run):
+    lines = power_bench.control(1.8, run).splitlines()
+    stop = lines.index("stop when v(done)>0.9")
+    assert stop < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert "stop when" not in power_bench.control(1.8, run, sleep=True)
+
+
+def test_clk_edges_count_both_ways_from_the_first_rise():
+    assert power_bench.clk_edge(0.5e-6) == 0
+    assert power_bench.clk_edge(1.0015e-6) == 1
+    assert power_bench.clk_edge(2.0015e-6) == 2
+    assert power_bench.clk_edge(50.0001e-6) == 50
+    assert power_bench.clk_edge(70.0035e-6) == 70
+
+
+def test_done_on_one_edge_passes():
+    assert power_bench.same_done_edge(70.0035e-6, 70.0015e-6) == 70
+
+
+def test_done_on_different_edges_fails():
+    # R4-2: the logic run reached DONE ten cycles early
+    with pytest.raises(bench_run.BenchError, match="logic run reached DONE on CLK edge 50 .*front-end run on edge 70"):
+        power_bench.same_done_edge(70.0035e-6, 50.0015e-6)
+    with pytest.raises(bench_run.BenchError):
+        power_bench.same_done_edge(70.0035e-6, 71.0015e-6)
+
+
+def test_both_decks_take_the_bench_clock():
+    for deck in ["power_burst.sp", "power_logic.sp"]:
+        clocks = [line for line in (ROOT / "benches" / deck).read_text().splitlines() if line.startswith("vclk ")]
+        assert clocks == ["vclk clk_s 0 PULSE(0 {vdd} {clk_delay} 2n 2n {clk_period/2-2n} {clk_period})"]
+
+
+def run_power_bench(tmp_path, answers, args=()):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    (binary / "ngspice").symlink_to(ROOT / "tests/cases/fake_ngspice.py")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    env = dict(os.environ, PATH=f"{binary}:{os.environ['PATH']}", FAKE_NGSPICE=json.dumps(answers),
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
+    return subprocess.run([sys.executable, ROOT / "benches" / "power_bench.py", *args],
+                          capture_output=True, text=True, env=env)
+
+
+def test_power_bench_fails_when_the_runs_end_on_different_edges(tmp_path):
+    answers = {"power_burst": "t_done = 7.00035e-05\ni_front = 3.1e-06",
+               "power_logic": "t_done = 5.00015e-05\ni_logic = 0.4e-06", "phase": "measures=1e-10"}
+    result = run_power_bench(tmp_path, answers)
+    assert result.returncode == 1
+    assert "CLK edge 50" in result.stderr
+    assert "active_current_ua" not in result.stdout
+
+
+def test_power_bench_passes_the_clock_to_both_decks(tmp_path):
+    reply = "t_done = 7.00035e-05\ni_front = 3.1e-06\ni_logic = 0.4e-06"
+    result = run_power_bench(tmp_path, {"power_burst": reply, "power_logic": reply, "phase": "measures=1e-10"})
+    assert result.returncode == 0, result.stderr
+    for deck in ["front.sp", "logic.sp"]:
+        lines = (tmp_path / deck).read_text().splitlines()
+        assert ".param clk_delay=1e-06" in lines
+        assert ".param clk_period=2e-06" in lines
 
 
 def test_deck_takes_the_corner_files_first(tmp_path):
