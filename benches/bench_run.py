@@ -15,6 +15,15 @@ class BenchError(Exception):
     pass
 
 
+def signoff_environment():
+    """Corner header, cell netlist, run folder and supply of a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"{error} in the environment") from None
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():

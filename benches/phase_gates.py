@@ -11,8 +11,12 @@ their load as transistor copies of the pins that read them.
 """
 import json
 import re
+import sys
 
 from bench_run import ROOT, BenchError, require, run_ngspice
+
+sys.path.insert(0, str(ROOT / "scripts"))
+from netlist_spice import read_kit_pins  # noqa: E402
 
 PHASE_JSON = ROOT / "build" / "logic" / "tuner_phase.json"
 KIT_CELLS = "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -56,15 +60,6 @@ def cell_function(kind):
 
 def clean(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$"))
-
-
-def read_kit_pins(text):
-    pins = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*\.subckt\s+(\S+)\s+(.*)", line, re.IGNORECASE)
-        if match:
-            pins[match.group(1)] = match.group(2).split()
-    return pins
 
 
 def plan(design, top, kit_pins, analog_inputs=ANALOG_INPUTS):

@@ -11,10 +11,9 @@ their sum.
 """
 import math
 import os
-import pathlib
 import sys
 
-from bench_run import ROOT, BenchError, cpu_seconds, deck_text, require, run_ngspice
+from bench_run import ROOT, BenchError, cpu_seconds, deck_text, require, run_ngspice, signoff_environment
 from phase_gates import PhaseGateError, prepare
 
 BURST = ROOT / "benches" / "power_burst.sp"
@@ -83,12 +82,9 @@ def active_current(front, logic):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"power_bench: {error} in the environment", file=sys.stderr)
+        header, netlist, folder, vdd = signoff_environment()
+    except BenchError as error:
+        print(f"power_bench: {error}", file=sys.stderr)
         return 2
     sleep = sys.argv[1:] == ["sleep"]
     # In power-down PD is never released

@@ -2,10 +2,9 @@
 """Startup bench: the startup deck with the phase gating as digital gates,
 whose delays are measured at the corner first (benches/phase_gates.py)."""
 import os
-import pathlib
 import sys
 
-from bench_run import FIGURE, ROOT, BenchError, cpu_seconds, deck_text, run_ngspice
+from bench_run import FIGURE, ROOT, BenchError, cpu_seconds, deck_text, run_ngspice, signoff_environment
 from phase_gates import PhaseGateError, prepare
 
 DECK = ROOT / "benches" / "startup.sp"
@@ -13,12 +12,9 @@ DECK = ROOT / "benches" / "startup.sp"
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"startup_bench: {error} in the environment", file=sys.stderr)
+        header, netlist, folder, vdd = signoff_environment()
+    except BenchError as error:
+        print(f"startup_bench: {error}", file=sys.stderr)
         return 2
     try:
         gates, _ = prepare(folder, header, netlist, vdd, os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -370,6 +370,195 @@ Cost of a burst by block
    fingers and series resistor segments merged, and a release closer to
    the end of the power-on reset, would save less. None is taken yet.
 
+Phase gating as digital gates
+   The whole-burst benches (tune, startup, and the front-end runs of power
+   and sleep) now run the phase gating as ngspice digital gates.
+   benches/phase_gates.py reads the same Yosys JSON as the transistor
+   netlist and keeps as the kit's transistor cells the eleven cells that
+   drive an output port, so every signal that enters an analog block
+   leaves a kit cell; the other fourteen become d_and, d_or, d_nand and
+   d_buffer gates, an inverted pin as a tilde on the gate's input. At the
+   start of each bench run a short deck measures, at the run's corner,
+   every gate's kit cell driving a copy of each pin its net drives, from
+   each input in turn with the others at the level that passes it; the
+   gate takes the mean over its inputs (clkdlybuf4s50 0.38 ns rising and
+   0.31 ns falling at tt). CLK and READY enter through adc_bridges, beside
+   a transistor copy of the pin that reads them so that their load stays.
+   The deck costs about 10 CPU s a run.
+
+Clock edges seen late by the gates
+   An adc_bridge posts its event at the first accepted time point past
+   its threshold. The bench's CLK rises in 2 ns and the tank holds the
+   step near 2 ns, so the gated clock starts 0 to 0.9 ns after CLK's
+   crossing, where the kit cell follows it within picoseconds. The strobe
+   came 1.59 to 2.26 ns after CLK at tt with the gates against 1.56 to
+   1.58 ns with the cells, READY and the close of the next switch moved
+   with it, and the decisions kept their order (equivalence runs below).
+
+Undefined pump state at power-up
+   The first equivalence runs at ss gave the same codes but tuned swings
+   1.3 % apart. Rerun with waveforms, the two netlists started from
+   different operating points: with VDD at 0 the pump's hold capacitor
+   sat at 3.0 V in one and 0.68 V in the other, and TAP carried the 80 mV
+   difference through the whole burst to the reading, 30 us after DONE.
+   The tune and startup decks now start with VCP on VRECT, as the sleeping
+   pump holds it, and both netlists then find the same operating point.
+   (A rerun outside signoff first disagreed with its own signoff run,
+   because ngspice outside signoff's folder ran without the kit's
+   compatibility mode, hsa; traces are now made with signoff's
+   .spiceinit.)
+
+Equivalence of the two phase gatings
+   The tune bench at 5 pF with the phase cells as transistors (`make
+   tune-cells CORNER=...`) and as gates, side by side on this machine,
+   each in its own copy of the tree at commit 683913e, VCP started on
+   VRECT, window of three codes:
+
+   ======  =====  ===================================  =====  ====  ======  =====  =============================  =====
+   corner  phase  applied codes                        final  best  tuned   swing  strobe, READY,                 CPU
+                                                                    swing   error  close (ns)                     (min)
+   ======  =====  ===================================  =====  ====  ======  =====  =============================  =====
+   tt      cells  32 31 16 15 24 23 28 27 30 29 29 28  28     28    3.7848  3.82   1.6, 8.1-8.9, 8.8-9.7          7.1
+   tt      gates  same                                 28     28    3.7810  3.86   1.6-2.3, 8.5-9.6, 9.3-10.4     5.5
+   ss      cells  32 31 16 15 24 23 28 27 26 25 25 24  24     24    3.8111  3.33   2.6-2.7, 11.0-13.2, 12.3-14.4  5.5
+   ss      gates  same                                 24     24    3.8110  3.33   2.7-3.4, 11.7-13.2, 13.0-14.4  4.0
+   ff      cells  32 31 48 47 40 39 36 35 34 33 33 32  32     33    3.7936  3.19   1.1, 6.8-7.7, 7.4-8.3          11.6
+   ff      gates  same                                 33     33    3.8081  2.72   1.2-2.1, 7.1-8.6, 7.8-9.3      7.6
+   ======  =====  ===================================  =====  ====  ======  =====  =============================  =====
+
+   CPU is the bench's own count of its simulators' time, with about ten
+   other runs on the eight cores; the ff cells run read five window codes.
+   At tt and ss the two agree within 0.1 % of swing. At ff the same
+   twelve codes were applied and only the bit-0 decision differs (33
+   against 32, whose steady swings differ by 0.4 %). We traced it with
+   waveforms of both bursts: the logic's outputs agree within 10 mV
+   throughout, but during the 1 us supply ramp, with VDD near 0.6 V and
+   C5 rising, the bank driver's VSUP fell to 2.37 V in one run and stayed
+   at 2.94 V in the other, and from there the sleeping tank collapsed to
+   a VRECT of 1.37 V before release in the gates run and stayed at 2.78 V
+   in the cells run. The pump restores it after release, but TAP still
+   differs by 0.16 V and VRECT by 70 mV when the search starts. The bank
+   driver's power-up is bistable at ff, and the sub-millivolt difference
+   that the phase cells' own supply current makes is enough to choose;
+   the phase gating's timing does not enter. We took the cut and keep the
+   power-up state as an open item (bank_powerup_state).
+
+Reference window held until steady
+   The reference front end now holds each code until its swing moves by
+   under 0.1 % over the last 4 us, checked every 2 us from 6 us, and no
+   longer than the 12 us at which it was always read. At 5 pF no code of
+   any corner was steady before 12 us (equivalence runs), because the
+   reference's TAP still drifts (tune_reference), so the hold gives no
+   saving until the bank's bias is redesigned. The window is now three
+   codes around the final code, widened two codes at a time while its
+   edge holds the largest swing: near its peak the swing falls by 0.3 to
+   1.6 % a code at 5 pF, and the search lands within a code of it.
+
+Release after a 1 us supply ramp
+   The power-on reset of the bias cell (its own deck, PD high) rises at
+   these times after the start of the supply ramp:
+
+   ==========  =======  =======  =======
+   ramp        tt       ss       ff
+   ==========  =======  =======  =======
+   5 us        12.2 us  15.5 us  10.7 us
+   2 us        9.9 us   13.1 us  8.5 us
+   1 us        9.1 us   12.4 us  7.8 us
+   ==========  =======  =======  =======
+
+   The tune burst now ramps the supply in 1 us and releases PD at
+   12.99 us, 95 carrier periods (7.006 us) earlier than before, with the
+   clock moved by the same time, so every clock edge after the release
+   meets the carrier at the phase it met before. The startup deck releases
+   at 14 us after the same ramp.
+
+Array resistors as one device
+   The array's node-bias and gate resistors were drawn as chains of
+   straight segments, each extracted as its own device (168 resistors).
+   Each is now one sky130_fd_pr__res_high_po_0p35 folded into a snake by
+   the kit's generator (18 resistors); Magic extracts a snake of n
+   fingers of length lf as n lf + 0.13 (n - 1) - 4.16 um, so the script
+   sizes the fingers for the schematic's lengths, and it adds the end
+   contacts that the snake leaves in local interconnect. The switches
+   stay: Magic extracts every finger as a device whether or not it is
+   drawn as one multi-finger device. The extracted array has 283 devices
+   instead of 433 and 122 parasitic capacitors instead of 512; LVS,
+   DRC and array_dnl are unchanged (0.170, 0.163, 0.177 LSB before and
+   0.173, 0.168, 0.176 after at tt, ss and ff), and the bank deck at tt
+   took about 6 % less CPU time, within the spread of single runs.
+
+Cost of a tune run against the last landed bench (open)
+   fab2bc4's tune bench and today's, each at tt with 5 pF and started
+   together in their own copies of the tree beside the equivalence runs,
+   took 10.8 and 5.6 CPU minutes (`time signoff sim ... tune --corner tt
+   --at coffset=5p`, user plus system): 52 % against the aim of 40 %. An
+   earlier pair, with a five-code window and more runs beside it, took
+   17.9 and 10.1 minutes (56 %). The digital phase gating saved 20 to
+   30 % of a burst, not the 66 to 78 % of the stand-in measurement above:
+   the eleven output cells and the two load copies stay transistors, the
+   time points hardly change (58,000 against 60,000 at ss, nearly all at
+   the 2 ns maximum step), and what remains is the tank with the
+   extracted array, the bank driver, the rectifier, detector, comparator
+   and bias at every one of them. The window's three codes and the
+   earlier release give the rest. The next cuts would be the array's and
+   the driver's own cost, which the plan does not open.
+
+Logic run stepped across clock edges (R4-2)
+   The power bench's logic run, the synthesised logic as the kit's
+   transistor cells, reached DONE 30 us after PD release against 50 us
+   for the RTL burst. The netlist writer was not the cause: its netlist,
+   read back into the kit's cell models in Icarus, reaches DONE 50.0 us
+   after release with the RTL's state at every edge. ngspice tightens its
+   step control (trtol 1) only in decks with XSPICE devices, so the
+   logic-alone deck kept the default of 7 and crossed CLK edges in steps
+   of about 0.5 ns; the SEARCH flop was set on a falling edge with its D
+   low, its master node falling from 1.80 to 0.16 V in one step with both
+   input gates off. The deck now sets trtol 1, reaches DONE on the front
+   end's edge at maximum steps of 10, 50 and 100 ns (logic current 0.4830,
+   0.4834 and 0.4829 uA at tt), and runs at 50 ns; the bench fails when
+   the two runs reach DONE on different CLK edges.
+
+Power-down current not converged (open)
+   With trtol 1 the logic's power-down current at ff reads 0.374 and
+   0.370 uA at maximum steps of 50 and 10 ns, and 0.452, 0.439 and
+   0.383 uA at 1, 0.5 and 0.25 ns, against 0.201 uA at the old default
+   (sleep deck in a scratch copy; the flops' state was the same in every
+   run). Each 2 ns CLK edge drives about 1 mA of crowbar current into the
+   clock pins of about 26 flops for 0.3 ns, which no step we tried
+   resolves. The window now covers two rising and two falling edges whole
+   (13 to 17 us); the old one (16 to 20 us) ended on a falling edge.
+   powerdown_current (1 uA) is met at every setting, its 0.2 uA stretch
+   at none.
+
+Flip search from a first guess
+   The offset and decision decks found the flip with nine bisection runs
+   over a step of +-0.15. They now search the same grid of 512 cells and
+   end the same way, on neighbouring cells that decided high and low, but
+   pick each run from a reading that moves about linearly with the step:
+   the latch difference 4 ns after the strobe (offset deck) or C_A minus
+   C_B just before it (decision deck, where at ff the latch's early
+   difference leans the wrong way). The first run is at step 0; after it
+   a line through the runs picks the next cell, always inside the
+   bracket, with a bisection whenever two runs fail to halve it. A flip
+   outside the range, or more than 18 runs, fails the run as before. The
+   decision deck now takes 3 runs at every corner and the offset deck 4.3
+   on average over the 30 samples (2 to 8), against 9; the two decks share
+   benches/decision_common.spice. In an included file ngspice takes a `$`
+   after a blank for a comment even in a control block, so no `$&`
+   there follows a blank.
+
+Decisions not monotonic near the flip
+   The faster search moved the decision deck's figure at tt from -0.41 to
+   -0.76 mV and at ff from +0.17 to +0.41 mV, and four of the 30 offset
+   samples by 2 or 3 grid cells (3 sigma -8.60 and +7.69 mV at the
+   detector against -8.69 and +7.74). In each case the runs themselves
+   contradict each other within those cells: at tt the decision is low at
+   -6 cells and high at -4. The latch difference changes sign from one
+   time step to the next near the flip (trapezoidal ringing with about
+   0.25 ns steps against a regeneration time of 0.17 ns), so the old and
+   the new figures are both crossings of the same deck. We keep the step
+   and method of the plan; decision_error stays within its 2 mV.
+
 Bench time-outs under load
    Nine tune runs, the power bench and a helper's runs on eight cores
    timed out at 30 minutes of wall time after 14 CPU minutes each. The

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, a second reading of it found three
-more cases (R2), and a review of the first cut found fourteen (R3). This table
+more cases (R2), a review of the first cut found fourteen (R3), and a review
+of the corners work eleven (R4). This table
 keeps every finding with the fix taken and the test or run that covers it.
 Status gives the figure of the run named; runs are schematic runs, with the
 bank's array extracted from the full run of 0db7d24 on (see the README for how
@@ -147,7 +148,7 @@ each was made).
      - high
      - Window of 7 codes widened only while its edge holds the peak.
      - CPU times in the README
-     - Open. With the extracted array a tune run takes 24 to 55 minutes on a full machine (burst 20 to 35, window 5 to 20; full run of 0db7d24 in the README), against 22 to 33 on the schematic array; by block, over the first 58 us of a burst at tt, the phase cells as kit transistor cells cost 66 to 78 % of the CPU time, the extracted array 25 to 35 % and the bank driver 22 to 33 %, and the 20 us before PD release 29 to 44 % (stand-ins one at a time beside paired baselines, design notes). No cut is taken yet.
+     - Fixed with R4-1: a tune run takes 4.0 to 8.1 CPU minutes (burst 3.3 to 4.9 minutes of wall time, window of three codes 0.6 to 4.3; CI run of 1d88f4a), against 22 to 65 in the CI run of the corners work.
    * - R3-5
      - d_cosim dropped output events in modified bursts.
      - medium
@@ -217,3 +218,130 @@ each was made).
      - Split cap_bank into cap_array and bank_driver before drawing.
      - LVS of cap_array
      - Fixed: cap_array (63 unit instances a side, the six switch groups, node-bias and gate resistors) is drawn by layout/cap_array.tcl and matches its schematic in LVS (`signoff run signoff/cap_array.toml`: SIGNOFF PASS, 152 devices, 10 ports); bank_driver stays a schematic, and the macro's benches simulate the extracted array beside it.
+   * - R4-1
+     - CI took 86 minutes and 559 CPU minutes on 8 cores (49 and 303 on a
+       quieter machine), against an aim of 30 minutes, before the model,
+       the logic bench and the flow are added; the nine tune runs took 216
+       to 330 of those CPU minutes.
+     - high
+     - Phase gating as digital gates with delays measured from the kit's
+       cells at the corner in the whole-burst benches; PD released when
+       the reset allows after a 1 us ramp; a reference window of three
+       codes held until steady; one process at a time in power and sleep;
+       narrower bisections; fewer extracted devices.
+     - CPU table of a named CI run in the README; equivalence runs at tt,
+       ss and ff (design notes)
+     - Fixed: `.ci/run` on a clean clone of 1d88f4a took 15.8 minutes of
+       wall time and 92.7 CPU minutes on 8 cores; the nine tune runs took
+       4.0 to 8.1 CPU minutes each, 50.1 in all (README's CPU table). The
+       equivalence runs at tt, ss and ff with 5 pF applied the same twelve
+       codes with both phase gatings and gave the same final and tuned
+       swing within 0.1 % at tt and ss; at ff only the bit-0 decision
+       differed, traced to the bank driver's bistable power-up (design
+       notes). The side-by-side ratio against fab2bc4's tune bench at tt,
+       5 pF is 52 % against the aim of 40 % (10.8 and 5.6 CPU minutes).
+   * - R4-2
+     - The power bench's logic run reached DONE 30 us after PD release
+       against 50 us for the RTL burst beside it.
+     - medium
+     - The logic-alone deck sets ngspice's trtol to 1, as ngspice does by
+       itself only in decks with XSPICE devices; at its default of 7 the
+       deck crossed CLK edges in 0.5 ns steps and a flop was set on a
+       falling edge with its D low. The netlist writer was cleared: its
+       netlist, read back into the kit's cell models in Icarus, reaches DONE
+       50.0 us after release.
+     - power bench fails when the two runs reach DONE on different clock
+       edges; unit test of that check
+     - Fixed: the front-end and logic runs reach DONE 50.004 and 50.002 us
+       after release, on the same CLK edge (power bench, CI run of
+       1d88f4a); the logic's current reads 0.483 uA. It moved the logic's
+       power-down current from 0.20 to 0.38 uA, which does not converge
+       with the step (powerdown_convergence in the open items).
+   * - R4-3
+     - Power and sleep started two ngspice processes at once.
+     - low
+     - One process at a time.
+     - README's CPU table
+     - Fixed: power takes 10.0 CPU minutes and sleep 1.9, one process
+       after the other, the burst runs stopping at DONE (CI run of
+       1d88f4a).
+   * - R4-4
+     - The array's deck held the gates at 3.9 V and TAP at 1.3 V at every
+       corner, while the bank deck reads VSUP 3.10 V at ss.
+     - low
+     - Gate level from the bank deck's pumped rail at each corner (3.33,
+       3.09 and 3.54 V at tt, ss and ff), TAP at a third of it, stated in
+       the deck.
+     - array_dnl at ss
+     - Fixed: array_dnl 0.173, 0.169 and 0.177 LSB at tt, ss and ff, and
+       0.172 to 0.175 LSB over the ten mismatch samples (`signoff run
+       signoff/cap_array.toml`, SIGNOFF PASS, at commit dc4f00e's
+       content).
+   * - R4-5
+     - With TAP at VSUP/3 and VSUP falling to VRECT after DONE, the off
+       switch nodes' junctions conduct and TAP drifts for 30 to 70 us; the
+       swing follows it by 0.8 V a volt, so swing_error reads 3.2 to 4.2 %.
+     - high
+     - TAP an absolute, stiff level near 1.5 V; gate rail near 4 V in
+       every state that holds a code; swings read when steady (plan).
+     - swing_error and supply_settled at every corner; a history case
+     - Not built yet; it follows the model. swing_error stays open with
+       its figures (signoff/pending). The reference window already holds
+       each code until its swing is steady, for 12 us at most, and no code
+       was steady before 12 us at 5 pF.
+   * - R4-6
+     - P still creeps 4.5 mV a carrier period when the sample switch opens,
+       so the held value depends on crest count and phase, and the startup
+       deck's 1 mV band cannot be met.
+     - high
+     - Acquisition counted in carrier periods from a slicer on the dummy
+       divider node, N = 11 edges, CLK edge as fallback.
+     - detector deck at four phases within 0.5 mV; settle_slow,
+       bias_startup
+     - Not built yet; it follows the model. detector_phase, settle_slow
+       and bias_startup stay open with their figures.
+   * - R4-7
+     - A switch that opens at LA's crest leaves both its nodes at the on
+       level; opening bit 0 drove Y0 to 4.81 V and X0 to -0.69 V, so its
+       junction conducts (review deck, bank alone, tt).
+     - medium
+     - Codes change at the tank's zero crossing, from the carrier slicer.
+     - bank bench steps 31 to 32 and back at four carrier phases
+     - Not built yet; it follows the model. Open item bank_code_change.
+   * - R4-8
+     - The plan's first CPU table did not close: about 350 CPU minutes at
+       measured costs.
+     - high
+     - Each line budgeted from its measured cost with the cut that reaches
+       it.
+     - the README's CPU table from a named CI run
+     - Fixed: every line of the plan's table is within its budget a run in
+       the CI run of 1d88f4a (tune 4.0 to 8.1 against 9, power 10.0 against
+       20, sleep 1.9 against 6, startup 1.7 to 2.9 against 4, offset 0.2 to
+       0.9 against 1.2, decision 1.0 against 3), and CI took 92.7 CPU
+       minutes against 180 before the model.
+   * - R4-9
+     - With carrier-counted acquisition the tank's rise after RECT_HOLD
+       still starts when CLK falls, so B reads about 1.3 mV high at P in
+       12 % of pairs.
+     - medium
+     - RECT_HOLD opens on the carrier edge that ends P's reset.
+     - detector deck with one phase inside the 8.85 ns wrap
+     - Not built yet; it follows the model, with R4-6.
+   * - R4-10
+     - Neither planned gate rail holds about 4 V: a VDD doubler gives at
+       most 3.1 V at ss, and a peak rectifier on the tank alone is
+       bistable.
+     - medium
+     - A pump that does not depend on the bank during bursts, topped up in
+       sleep by the peak rectifier.
+     - history case; swing_error at ss
+     - Not built yet; it follows the model, with R4-5.
+   * - R4-11
+     - With no carrier edge P's reset never ends, and a sample with fewer
+       than N edges acquires about 13 crests against 11.
+     - low
+     - The reset ends a fixed delay after CLK falls when no edge comes,
+       and the first sample of a pair sets the rule for both.
+     - a weak-tank case of the detector deck
+     - Not built yet; it follows the model, with R4-6.

@@ -1,7 +1,4 @@
-import json
-import os
 import pathlib
-import subprocess
 import sys
 
 import pytest
@@ -10,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import bench_run  # noqa: E402
 import power_bench  # noqa: E402
+from test_bench_runs import run_bench  # noqa: E402
 
 
 def test_active_current_sums_both_levels_in_ua():
@@ -67,16 +65,7 @@ def test_both_decks_take_the_bench_clock():
 
 
 def run_power_bench(tmp_path, answers, args=()):
-    binary = tmp_path / "bin"
-    binary.mkdir()
-    (binary / "ngspice").symlink_to(ROOT / "tests/cases/fake_ngspice.py")
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    env = dict(os.environ, PATH=f"{binary}:{os.environ['PATH']}", FAKE_NGSPICE=json.dumps(answers),
-               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
-               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
-    return subprocess.run([sys.executable, ROOT / "benches" / "power_bench.py", *args],
-                          capture_output=True, text=True, env=env)
+    return run_bench(tmp_path, "power_bench.py", answers, args)
 
 
 def test_power_bench_fails_when_the_runs_end_on_different_edges(tmp_path):

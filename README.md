@@ -29,89 +29,106 @@ when the trial swing is not smaller. The search takes 12 clock cycles of the
 The bank's capacitor array is drawn (`layout/cap_array.tcl`, picture in
 `doc/cap_array.png`) and every bench of the macro simulates its extraction
 (capacitance only) beside the schematics of the other blocks, the bank's
-driver among them. The figures below come from `signoff run
-signoff/gistank_tuner.toml` in the working tree at commit 0db7d24; it ended
-in SIGNOFF FAIL only because the open items for the two startup rows were
-not yet written, and they were added from its figures. `.ci/run` on a clean
-clone of commit 26c570c (HOME unset, nothing else running; it differs only
-in the tune time-out) then gave the same figures in every row, 49 unit tests
-passed, signoff/cap_array.toml ended in SIGNOFF PASS and
-signoff/gistank_tuner.toml in SIGNOFF OPEN, after 92 minutes of wall
-time. A second clean-clone run, of commit 4778da9 (the same circuits, with
-the Makefile's pytest lookup fixed), gave the same figures again, exit 0,
-in 86 minutes of wall time and 559 CPU minutes. Values with three entries
-are at 0, 5 and 10 pF of tank offset. Margins are to the limit at the worst
-corner and offset; a negative margin is a miss.
+driver among them. The figures below come from `.ci/run` on a clean clone
+of commit 1d88f4a (HOME empty, plain PATH, nothing else running): 65 unit
+tests passed, signoff/cap_array.toml ended in SIGNOFF PASS and
+signoff/gistank_tuner.toml in SIGNOFF OPEN, after 15.8 minutes of wall time
+and 92.7 CPU minutes on 8 cores. Values with three entries are at 0, 5 and
+10 pF of tank offset. Margins are to the limit at the worst corner and
+offset; a negative margin is a miss.
 
 | Row | Limit | tt | ss | ff | Margin | State |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 1, 1, 0 | | | 1 LSB | met |
-| code_error | at most 2 LSB | 1, 1, 0 | 0, 0, 0 | 1, 1, 1 | 1 LSB | met |
+| function_tt | at most 2 LSB | 1, 0, 0 | | | 1 LSB | met |
+| code_error | at most 2 LSB | 1, 0, 0 | 0, 0, 0 | 1, 0, 0 | 1 LSB | met |
 | done_cycles | at most 12 | 12, 12, 12 | 12, 12, 12 | 12, 12, 12 | 0 | met |
-| swing_error | at most 3 % | 2.10, 3.82, 2.64 | 2.00, 2.69, 2.75 | 1.42, 3.24, 4.24 | -1.24 % | open |
-| best_code_range | 8 to 58 | 41, 29, 16 | 35, 24, 13 | 48, 33, 19 | 5 codes | met |
-| active_current | at most 10 uA | 3.51 | | | 6.49 uA | met |
-| powerdown_current | at most 1 uA | | | 0.241 | 0.759 uA | met |
-| powerdown_current_stretch | at most 0.2 uA | | | 0.241 | -0.041 uA | stretch, missed |
-| settle_slow | at most 20 us | | none (bias 9.9 us, held value still moving) | | | open |
-| bias_startup | at most 20 us | none (bias 6.8 us) | none (bias 9.9 us) | none (bias 12.2 us) | | open |
-| offset_detector | 3 sigma within 15 mV | -8.69, +7.74 (30 samples) | | | 6.3 mV | met |
-| offset_tank | 3 sigma within 60 mV | -53.1, +47.3 (30 samples) | | | 6.9 mV | met |
-| bank_dnl | at most 0.5 LSB | 0.170 | 0.163 | 0.177 | 0.323 LSB | met (extracted array, driver schematic) |
+| swing_error | at most 3 % | 2.13, 3.86, 2.35 | 2.22, 3.33, 4.19 | 1.39, 2.72, 3.91 | -1.19 % | open |
+| best_code_range | 8 to 58 | 41, 28, 16 | 35, 24, 13 | 48, 33, 19 | 5 codes | met |
+| active_current | at most 10 uA | 3.44 | | | 6.56 uA | met |
+| powerdown_current | at most 1 uA | | | 0.402 | 0.598 uA | met |
+| powerdown_current_stretch | at most 0.2 uA | | | 0.402 | -0.202 uA | stretch, missed |
+| settle_slow | at most 20 us | | none (bias 9.7 us, held value still moving) | | | open |
+| bias_startup | at most 20 us | none (bias 7.3 us) | none (bias 9.7 us) | none (bias 10.5 us) | | open |
+| offset_detector | 3 sigma within 15 mV | -8.60, +7.69 (30 samples) | | | 6.4 mV | met |
+| offset_tank | 3 sigma within 60 mV | -52.6, +47.0 (30 samples) | | | 7.4 mV | met |
+| bank_dnl | at most 0.5 LSB | 0.173 | 0.168 | 0.176 | 0.324 LSB | met (extracted array, driver schematic) |
 | bank_monotonic | 1 | 1 | 1 | 1 | | met |
 | model_code, model_swing, model_fine_sweep | | | | | | not built |
 | logic_bench, logic_reset | | | | | | not built |
 | flow_setup, flow_hold, flow_violations | | | | | | not built |
 | rect_hold_leak (ours) | at most 1 uA | 0.0036 | 0.0031 | 0.0066 | 0.993 uA | met |
-| supply_settled (ours) | at most 10 mV | 9.48, 4.31, 20.27 | 3.10, 4.88, 9.26 | 0.73, 0.65, 0.55 | -10.27 mV | open |
-| decision_error (ours) | within 2 mV | -0.41 | -1.45 | +0.17 | 0.55 mV | met |
+| supply_settled (ours) | at most 10 mV | 10.85, 4.29, 21.94 | 1.81, 1.57, 3.88 | 0.55, 0.61, 0.78 | -11.94 mV | open |
+| decision_error (ours) | within 2 mV | -0.76 | -1.45 | +0.41 | 0.55 mV | met |
 
 The array's own configuration, `signoff run signoff/cap_array.toml`, ends in
-SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's full rules, LVS (152
-devices, 10 ports), extraction (10.8 pF of wiring, 556 by 837 um), the
-planted layout fault caught, and its rows:
+SIGNOFF PASS in the same run: DRC in the kit's KLayout deck and Magic's full
+rules, LVS (152 devices, 10 ports), extraction (10.7 pF of wiring), the
+planted layout fault caught, and its rows, with the gates at the level the
+bank's driver gives at each corner:
 
 | Row (ours) | Limit | tt | ss | ff | Margin |
 |---|---|---|---|---|---|
-| array_dnl | at most 0.5 LSB | 0.170 | 0.163 | 0.177 | 0.323 LSB |
-| array_dnl_mismatch | at most 0.5 LSB, every sample | 0.169 to 0.172 (10 samples) | | | 0.328 LSB |
+| array_dnl | at most 0.5 LSB | 0.173 | 0.169 | 0.177 | 0.323 LSB |
+| array_dnl_mismatch | at most 0.5 LSB, every sample | 0.172 to 0.175 (10 samples) | | | 0.325 LSB |
 
 Two planted faults are caught, each a patch in `tests/cases/` that signoff
 applies to a copy: `fault_circuit.patch` gates bit 3's output inverter from
 the wrong side of its level shifter (bank_monotonic reads 0 at tt, ss and
-ff in the full run), and `fault_layout.patch` draws one bit-3 unit of each half 14 um
-square (array_dnl 0.676 to 0.696 LSB).
-
-LB carries 23 fF more capacitance to substrate than LA at every corner
-(array deck); we have not traced why. The kit's MIM model has a mismatch
-term of about 0.024 % a unit, so the ten samples move DNL by under 0.003
-LSB.
+ff), and `fault_layout.patch` draws one bit-3 unit of each half 14 um square
+(array_dnl 0.683 to 0.696 LSB).
 
 The search lands within 1 LSB of the swept best code at every corner and
-offset. The drawn array adds about 1.1 pF at code 0 and 2.3 pF at code 63
-over the schematic's estimates, so the best codes moved 3 to 6 codes down
-and stay inside the bank.
+offset, and the rows met are those met in the CI run of the corners work.
+Against that run, every best code is the same but tt at 5 pF (28 against
+29, whose swings differ by 0.13 to 0.17 % in every run we made), and the
+final codes differ at ff with 5 and 10 pF (33 and 19 against 32 and 18, now
+on their best codes). The equivalence runs of the two phase gatings trace
+the ff difference at 5 pF to the bank driver's power-up, which is bistable
+at ff (design notes; bank_powerup_state in the open items); ff at 10 pF was
+not run in both versions.
 
 Three rows are open. The tuned swing and the bank's supplies follow TAP,
 the switch-node bias, which is still moving 30 us after DONE: with TAP near
 VSUP/3 the off switch nodes' crests reach -0.45 V and their junctions
 conduct, so the swing moves by about 0.8 V for each volt of TAP, and the
 reference front end, whose tank starts from rest, lets its TAP rise. The
-design notes give the analysis and four attempts. The startup rows read
-no figure: the bias settles within 6.8 to 12.2 us, but the detector's held
-value still moves by 3 to 8 mV at the end of a 40 us hold, against the
-plan's 1 mV band: the held value moves 3.7 mV with the carrier phase of the
-sampling edge, which the 500 kHz clock walks through every 16.7 us, and the
-tank still moves after the pump starts. Three attempts (TAP fed from VRECT,
-a faster detector with a droop filter, a longer sleep before release) did
-not close them; the design notes give the figures and what a fix needs.
+design notes give the analysis and four attempts, and the plan's redesign
+of the bank's bias (design review R4-5 and R4-10) follows the model. The
+startup rows read no figure: the bias settles within 7.3 to 10.5 us, but
+the detector's held value still moves by 2.4 to 3.8 mV at the end of a
+40 us hold, against the plan's 1 mV band, because it moves 3.7 mV with the
+carrier phase of the sampling edge (R4-6, after the model). Three attempts
+did not close them; the design notes give the figures.
 
-The working-tree run took 76 minutes of wall time and 506 CPU minutes on 8
-cores, and the clean-clone CI run 92 minutes and 573 CPU minutes, so CI
-misses its 30-minute aim by about an hour. The nine tune runs took about
-330 of the 506 CPU minutes: 24 to 55 minutes each, one thread a run
-with the machine full, since the extracted array's parasitics raise the cost
-of every time point (the schematic array's runs took 22 to 33).
+## Cost of CI
+
+The plan budgets CI at about 180 CPU minutes before the model, so that a
+2-core machine still finishes inside CI's 120 minutes. The table gives each
+bench's cost in the CI run of 1d88f4a, eight runs at a time with one thread
+each: for the command benches their own count of their simulators' CPU time
+(`cpu_s`), for the plain decks the wall time of each run, which on a full
+machine is close to its CPU time.
+
+| Bench | Runs | Before (CI run of the corners work) | Now, a run | Budget a run | Now, total |
+|---|---|---|---|---|---|
+| tune (burst and window) | 9 | 22 to 65 min | 4.0 to 8.1 min (burst 3.3 to 4.9 wall, window 0.6 to 4.3) | 9 | 50.1 min |
+| power | 1 | 21 and 18 min, side by side | 10.0 min, one run after the other | 20 | 10.0 min |
+| sleep | 1 | 18 and 4 min | 1.9 min | 6 | 1.9 min |
+| startup | 3 | 12 to 18 min | 1.7 to 2.9 min | 4 | 7.1 min |
+| offset | 30 | 2 to 3 min | 0.2 to 0.9 min | 1.2 | 15.1 min |
+| decision | 3 | 6 to 9.5 min | 1.0 min | 3 | 2.9 min |
+| bank, rectifier | 3 + 3 | under 1 min | 0.7, 0.1 min | | 2.2 min |
+| cap_array.toml (DRC, LVS, extraction, rows, fault) | 1 | 2 min | 70 s (its report's step times) | 5 | 1.2 min |
+| Whole `.ci/run` | | 86 min wall, 559 CPU min | 15.8 min wall, 92.7 CPU min | 180 CPU min | |
+
+CI thus meets its aims of 30 minutes and 180 CPU minutes. The side-by-side
+measure misses: fab2bc4's tune bench and today's, at tt with 5 pF, started
+together on this machine, took 10.8 and 5.6 CPU minutes, 52 % against the
+aim of 40 %. The digital phase gating saved 20 to 30 % of a burst rather
+than the 66 to 78 % that a stand-in measurement had promised, because the
+eleven cells that drive the analog blocks stay transistors and the time
+points hardly change; the design notes give the figures. Each time-out is
+at least twice the slowest run of this CI run.
 
 ## Running it
 
@@ -124,11 +141,20 @@ On a fresh machine of the chip kind, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make setup burst` | installs what is missing, builds the logic, draws the bank's array, and runs one tuning burst at the typical corner at 0, 5 and 10 pF (`signoff sim`), printing its figures |
+| `make setup burst` | installs what is missing, builds the logic, draws the bank's array, and runs the tune bench at the typical corner at 0, 5 and 10 pF (`signoff sim`), printing its figures |
 | `make setup test` | installs what is missing, builds the logic, draws the bank's array, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
+`make setup burst` exits with make's Error 1 whenever any row that the tune
+bench feeds is missed or gives no figure, after printing every figure it
+has. Today it always does, because the model rows print nothing yet and
+swing_error misses; the figures printed above that line are the result.
+`make setup test` exits non-zero if a unit test fails or a configuration
+ends in SIGNOFF FAIL or ERROR; SIGNOFF OPEN exits 0.
+
 `.ci/run` prints the open items and runs `make setup test`. `make layout-png`
-redraws `doc/cap_array.png` from the array's GDS.
+redraws `doc/cap_array.png` from the array's GDS. `make tune-cells
+CORNER=tt` runs the tune bench at 5 pF with the phase cells as the kit's
+transistor cells instead of digital gates, for the equivalence runs.
 
 ## Layout of the repository
 
@@ -137,7 +163,7 @@ redraws `doc/cap_array.png` from the array's GDS.
 | `circuits/` | one hand-written SPICE subcircuit for each block; the bank is two leaf cells, `cap_array.spice` (units, switches and their resistors) and `bank_driver.spice`, wired by `cap_bank.spice`; `tuner_front.spice` (the five blocks wired) and `gistank_tuner.spice` (front end and logic) |
 | `layout/` | `cap_array.tcl`, the Magic script that draws the bank's array from the kit's device generators (`make layout`) |
 | `rtl/` | the search logic in SystemVerilog (`tuner_search.sv`), its phase gating in kit cells (`tuner_phase.sv`), the top (`tuner_logic.sv`) and the d_cosim wrapper |
-| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`) and the logic as RTL in d_cosim (`tuner_logic_cosim.spice`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `bench_run.py`) |
+| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`), what the offset and decision decks share (`decision_common.spice`), and the logic as RTL in d_cosim with the phase cells as transistors (`tuner_logic_cosim.spice`) or as digital gates (`tuner_logic_gates.spice`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `startup_bench.py`, `bench_run.py`) and the gate writer with its delay deck (`phase_gates.py`) |
 | `scripts/` | build tools: Yosys synthesis, the netlist writer for the kit's SPICE cells, the layout picture, set-up |
 | `signoff/` | the macro's configuration, the exact copy of the locked limits, the array's configuration (`cap_array.toml`, kind analog) and the open items |
 | `tests/` | unit tests of our own scripts and of the search logic; inputs and the planted faults' patches in `tests/cases/` |
@@ -145,34 +171,35 @@ redraws `doc/cap_array.png` from the array's GDS.
 
 ## Benches
 
-| Bench | Kind | What it runs | Figures | CPU a run | Time-out |
+| Bench | Kind | What it runs | Figures | CPU a run (CI run of 1d88f4a) | Time-out |
 |---|---|---|---|---|---|
-| tune | command (`benches/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 7 codes around the final code (widened while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv | 24 to 55 min (burst 20 to 35, window 5 to 20) | 110 min |
-| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic for the front end's current, and the logic alone as the kit's transistor cells for the logic's | active_current_ua | 21 min (front end) and 18 min (logic), side by side | 60 min |
-| sleep | command (`benches/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 18 min (front end) and 4 min (logic) | 40 min |
-| startup | deck | PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 12 to 18 min | 40 min |
-| offset | deck | tank, rectifier, bias, detector and comparator; a bisection over the field step between the A and B samples, one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain | 2 to 3 min a sample | 10 min |
-| decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | about 6 min | 25 min |
-| bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | under 1 min | 5 min |
-| rectifier | deck | the rectifier on the tank, RECT_HOLD toggling at 500 kHz | hold_leak_ua, vrect_v | under 1 min | 5 min |
-| array (cap_array.toml) | deck | the extracted array alone, gates from ideal sources, AC at 13.56 MHz for every code | dnl_lsb, monotonic, substrate_diff_ff | about 7 s | 5 min |
+| tune | command (`benches/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim and the phase gating as digital gates, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 3 codes around the final code (widened two codes at a time while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods, each code held until its swing is steady and for 12 us at most | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv, and the strobe, READY and close times of each decision | 4.0 to 8.1 min | 40 min |
+| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic and digital phase gates for the front end's current, then the logic alone as the kit's transistor cells for the logic's; both stop at DONE and must reach it on the same CLK edge | active_current_ua | 10.0 min | 30 min |
+| sleep | command (`benches/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 1.9 min | 15 min |
+| startup | command (`benches/startup_bench.py`) | the startup deck with digital phase gates: PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 1.7 to 2.9 min | 20 min |
+| offset | deck | tank, rectifier, bias, detector and comparator; a search over the field step between the A and B samples, each run picked from the last runs' readings, ending on the grid of a nine-run bisection; one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain, search_runs | 0.2 to 0.9 min a sample | 10 min |
+| decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | 1.0 min | 15 min |
+| bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | 0.7 min | 5 min |
+| rectifier | deck | the rectifier on the tank, RECT_HOLD toggling at 500 kHz | hold_leak_ua, vrect_v | 5 s | 5 min |
+| array (cap_array.toml) | deck | the extracted array alone, gates at the driver's level for the corner, AC at 13.56 MHz for every code | dnl_lsb, monotonic, substrate_diff_ff | 9 s for three corners | 5 min |
 
 Block decks that no row reads yet: `bias.sp`, `comparator.sp` (decision
 time, READY, offset, and a 0.4 V step on C_A at READY at two common modes),
 `detector.sp` (the four-phase case of the design review) and
 `bank_release.sp` (VSUP and TAP after a burst, and the pump's wake from a
-collapsed VRECT). The times are wall times of the full run above, one
-thread a run on a full machine, so they are close to each run's CPU time;
-every time-out is at least twice the slowest run there. In the clean-clone
-CI run the tune runs took 22 to 65 minutes of wall time (65 at ff, 10 pF),
-so its 110-minute time-out is only 1.7 times the slowest; we have not raised
-it past CI's own 120-minute limit, and the cure is a cheaper tune run.
+collapsed VRECT).
+
+The whole-burst benches run the phase gating as ngspice digital gates
+(`benches/phase_gates.py`): at the start of each run a short deck measures
+each gate's kit cell with its own load at the run's corner, and the gate
+netlist is written from the same Yosys output as the transistor netlist,
+with the cells that drive the analog blocks kept as transistors. The
+decision deck keeps the whole phase path as transistors at every corner,
+and its row covers the self-timed hand-over.
 
 The tune bench is a command bench because d_cosim cannot start twice in one
 ngspice process, and a stepped sweep on one transient reads the wrong swing
 (see the design notes). The power and sleep benches split the macro in two
 runs because the logic as transistor cells beside the tank did not finish a
-burst in 45 minutes. In the CI run of 0e679ad the logic alone reached DONE 30 us
-after PD release, against 50 us for the macro's RTL burst beside it (the
-first cut's logic run took 58 us). We have not traced either difference, and
-each current is averaged over its own burst.
+burst in 45 minutes; each current is averaged over its own run, and the
+bench fails unless both runs reach DONE on the same CLK edge.
