@@ -452,7 +452,10 @@ Reference window held until steady
    saving until the bank's bias is redesigned. The window is now three
    codes around the final code, widened two codes at a time while its
    edge holds the largest swing: near its peak the swing falls by 0.3 to
-   1.6 % a code at 5 pF, and the search lands within a code of it.
+   1.6 % a code at 5 pF, and the search lands within a code of it. The
+   burst and the window keep their common 2 ns maximum step; no longer
+   step was tried, since trapezoidal integration at 3 ns would already
+   shift the tank's frequency by about 0.5 %, more than half a code.
 
 Release after a 1 us supply ramp
    The power-on reset of the bias cell (its own deck, PD high) rises at
@@ -501,7 +504,13 @@ Cost of a tune run against the last landed bench (open)
    extracted array, the bank driver, the rectifier, detector, comparator
    and bias at every one of them. The window's three codes and the
    earlier release give the rest. The next cuts would be the array's and
-   the driver's own cost, which the plan does not open.
+   the driver's own cost, which the plan does not open, and the linear
+   solver: the tune burst at tt, 5 pF, run to 25 us with ngspice's KLU
+   instead of its default sparse solver, took 75 against 89 CPU s, and
+   VRECT and the swing moved by under 0.01 % (plain ngspice on the burst
+   deck of the CI run of f29dfd7, with signoff's .spiceinit). KLU is not
+   taken: a change of solver moves every figure by round-off, and the
+   near-tie at tt, 5 pF would need its own runs.
 
 Logic run stepped across clock edges (R4-2)
    The power bench's logic run, the synthesised logic as the kit's

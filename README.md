@@ -33,7 +33,10 @@ driver among them. The figures below come from `.ci/run` on a clean clone
 of commit 1d88f4a (HOME empty, plain PATH, nothing else running): 65 unit
 tests passed, signoff/cap_array.toml ended in SIGNOFF PASS and
 signoff/gistank_tuner.toml in SIGNOFF OPEN, after 15.8 minutes of wall time
-and 92.7 CPU minutes on 8 cores. Values with three entries are at 0, 5 and
+and 92.7 CPU minutes on 8 cores. A second clean-clone run, of f29dfd7
+(the benches' environment read in one place, and these documents), gave
+the same figure in every row in 16.7 minutes and 99.3 CPU minutes, the
+tune runs taking 4.4 to 8.9 of them. Values with three entries are at 0, 5 and
 10 pF of tank offset. Margins are to the limit at the worst corner and
 offset; a negative margin is a miss.
 
