@@ -440,8 +440,12 @@ Equivalence of the two phase gatings
    differs by 0.16 V and VRECT by 70 mV when the search starts. The bank
    driver's power-up is bistable at ff, and the sub-millivolt difference
    that the phase cells' own supply current makes is enough to choose;
-   the phase gating's timing does not enter. We took the cut and keep the
-   power-up state as an open item (bank_powerup_state).
+   the phase gating's timing does not enter. The same pair at ff with
+   10 pF applied the same twelve codes and again differed only in bit 0
+   (19 with the gates, 18 with the cells, whose steady swings are 3.884
+   and 3.869 V); their power-up split the same way (TAP 1.37 against
+   0.89 V at 0.5 us, VRECT 1.51 against 1.96 V at release). We took the
+   cut and keep the power-up state as an open item (bank_powerup_state).
 
 Reference window held until steady
    The reference front end now holds each code until its swing moves by

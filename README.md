@@ -86,9 +86,11 @@ Against that run, every best code is the same but tt at 5 pF (28 against
 29, whose swings differ by 0.13 to 0.17 % in every run we made), and the
 final codes differ at ff with 5 and 10 pF (33 and 19 against 32 and 18, now
 on their best codes). The equivalence runs of the two phase gatings trace
-the ff difference at 5 pF to the bank driver's power-up, which is bistable
-at ff (design notes; bank_powerup_state in the open items); ff at 10 pF was
-not run in both versions.
+both ff differences to the bank driver's power-up, which is bistable at
+ff: with the same twelve codes applied, the two versions differ only in the
+bit-0 decision, between codes whose steady swings differ by 0.4 % (design
+notes; bank_powerup_state in the open items). At tt with 5 pF both phase
+gatings give 28, so that move comes from the bench's other changes.
 
 Three rows are open. The tuned swing and the bank's supplies follow TAP,
 the switch-node bias, which is still moving 30 us after DONE: with TAP near
