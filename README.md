@@ -83,7 +83,7 @@ ff), and `fault_layout.patch` draws one bit-3 unit of each half 14 um square
 The search lands within 1 LSB of the swept best code at every corner and
 offset, and the rows met are those met in the CI run of the corners work.
 Against that run, every best code is the same but tt at 5 pF (28 against
-29, whose swings differ by 0.13 to 0.17 % in every run we made), and the
+29, whose swings differ by 0.12 to 0.32 % in every run we made), and the
 final codes differ at ff with 5 and 10 pF (33 and 19 against 32 and 18, now
 on their best codes). The equivalence runs of the two phase gatings trace
 both ff differences to the bank driver's power-up, which is bistable at
