@@ -10,19 +10,18 @@ block leaves a kit cell; analog inputs enter through adc_bridges and keep
 their load as transistor copies of the pins that read them.
 """
 import json
+import os
 import re
 import sys
 
 from bench_run import ROOT, BenchError, require, run_ngspice
 
 sys.path.insert(0, str(ROOT / "scripts"))
-from netlist_spice import read_kit_pins  # noqa: E402
+from netlist_spice import CONSTANT, POWER, NetlistError, bit_names, clean, net_of, read_kit_pins  # noqa: E402
 
 PHASE_JSON = ROOT / "build" / "logic" / "tuner_phase.json"
 KIT_CELLS = "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PREFIX = "sky130_fd_sc_hd__"
-POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
-CONSTANT = {"0": "VSS", "1": "VDD"}
 ANALOG_INPUTS = ("clk", "ready")
 
 # Kit cell (name less prefix and drive) -> XSPICE gate, inverting, inverted pins
@@ -58,43 +57,32 @@ def cell_function(kind):
     return FUNCTIONS[match.group(1)]
 
 
-def clean(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$"))
-
-
 def plan(design, top, kit_pins, analog_inputs=ANALOG_INPUTS):
     """Instances, nets and ports of TOP, split into gates and transistor cells."""
     module = design.get("modules", {}).get(top)
     if module is None:
         raise PhaseGateError(f"module {top} not in the netlist")
-    names, ports = {}, []
+
+    def net(bit):
+        try:
+            return net_of(bit, names)
+        except NetlistError as error:
+            raise PhaseGateError(str(error)) from None
+
+    try:
+        names = bit_names(module)
+    except NetlistError as error:
+        raise PhaseGateError(str(error)) from None
+    ports = []
     for name, port in module["ports"].items():
-        bits = port["bits"]
-        for index, bit in enumerate(bits):
-            if isinstance(bit, str):
-                raise PhaseGateError(f"port {name} is tied to a constant")
-            names[bit] = name if len(bits) == 1 else f"{name}_{index}"
         # Buses MSB first, as the decks list them
-        for bit in reversed(bits):
-            ports.append((names[bit], port["direction"]))
-    for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
-        for index, bit in enumerate(net["bits"]):
-            if not isinstance(bit, str):
-                names.setdefault(bit, clean(name) if len(net["bits"]) == 1 else f"{clean(name)}_{index}")
-    seen = {}
-    for bit, name in names.items():
-        if seen.setdefault(name, bit) != bit:
-            raise PhaseGateError(f"two nets are named {name}")
+        for bit in reversed(port["bits"]):
+            if net(bit) in CONSTANT.values():
+                raise PhaseGateError(f"port {name} is tied to a constant")
+            ports.append((net(bit), port["direction"]))
     for name, direction in ports:
         if name in analog_inputs and direction != "input":
             raise PhaseGateError(f"analog input {name} is not an input port")
-
-    def net(bit):
-        if isinstance(bit, str):
-            if bit not in CONSTANT:
-                raise PhaseGateError(f"undriven bit {bit!r}")
-            return CONSTANT[bit]
-        return names[bit]
 
     outputs = {name for name, direction in ports if direction == "output"}
     cells = []
@@ -259,15 +247,18 @@ def gate_netlist(design_plan, delays, kit_pins, name):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, header, netlist, vdd, pdk_root, name="tuner_phase_gates"):
+def prepare(folder, header, netlist, vdd, name="tuner_phase_gates"):
     """Measure the gates' delays at this corner and write their netlist.
 
     Returns the netlist's path and the delays, for the bench to print.
     """
     with open(PHASE_JSON) as handle:
         design = json.load(handle)
-    with open(pdk_root + KIT_CELLS) as handle:
-        kit_pins = read_kit_pins(handle.read())
+    with open(os.environ.get("PDK_ROOT", "/opt/pdk") + KIT_CELLS) as handle:
+        try:
+            kit_pins = read_kit_pins(handle.read())
+        except NetlistError as error:
+            raise PhaseGateError(str(error)) from None
     design_plan = plan(design, "tuner_phase", kit_pins)
     deck = f"* phase gate delays\n.include {header}\n.include {netlist}\n" + delay_deck(design_plan, kit_pins, vdd)
     figures = run_ngspice(deck, folder, "phase_delays")

@@ -10,7 +10,6 @@ cells, driven and loaded as in the macro, for the logic's. The row reads
 their sum.
 """
 import math
-import os
 import sys
 
 from bench_run import ROOT, BenchError, cpu_seconds, deck_text, require, run_ngspice, signoff_environment
@@ -92,7 +91,7 @@ def main():
               "ramp": RAMP, "por": POR}
     ending = {run: control(vdd, run, sleep) for run in STEP}
     try:
-        gates, _ = prepare(folder, header, netlist, vdd, os.environ.get("PDK_ROOT", "/opt/pdk"))
+        gates, _ = prepare(folder, header, netlist, vdd)
     except (OSError, BenchError, PhaseGateError) as error:
         print(f"power_bench: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Startup bench: the startup deck with the phase gating as digital gates,
 whose delays are measured at the corner first (benches/phase_gates.py)."""
-import os
 import sys
 
 from bench_run import FIGURE, ROOT, BenchError, cpu_seconds, deck_text, run_ngspice, signoff_environment
@@ -17,7 +16,7 @@ def main():
         print(f"startup_bench: {error}", file=sys.stderr)
         return 2
     try:
-        gates, _ = prepare(folder, header, netlist, vdd, os.environ.get("PDK_ROOT", "/opt/pdk"))
+        gates, _ = prepare(folder, header, netlist, vdd)
         run_ngspice(deck_text(DECK, header, netlist, {}, includes=[str(gates)]), folder, "startup")
     except (OSError, BenchError, PhaseGateError) as error:
         print(f"startup_bench: {error}", file=sys.stderr)

@@ -131,12 +131,13 @@ def tune_figures(final_code, tuned_swing, swings):
 def logic_includes(folder, header, netlist, vdd):
     """The search logic's decks: RTL with the phase gating as digital gates,
     or with TUNE_PHASE=cells as the kit's transistor cells (equivalence runs)."""
-    if os.environ.get("TUNE_PHASE", "gates") == "cells":
+    phase = os.environ.get("TUNE_PHASE", "gates")
+    if phase == "cells":
         print("phase_gates = 0")
         return ["benches/tuner_logic_cosim.spice", "build/logic/tuner_phase.spice"]
-    if os.environ.get("TUNE_PHASE", "gates") != "gates":
-        raise BenchError(f"TUNE_PHASE is {os.environ['TUNE_PHASE']}, not gates or cells")
-    path, delays = prepare(folder, header, netlist, vdd, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if phase != "gates":
+        raise BenchError(f"TUNE_PHASE is {phase}, not gates or cells")
+    path, delays = prepare(folder, header, netlist, vdd)
     print("phase_gates = 1")
     for name, (rise, fall) in delays.items():
         print(f"gate {name} rise {1e12 * rise:.1f} ps fall {1e12 * fall:.1f} ps")

@@ -28,6 +28,11 @@ def read_kit_pins(text):
     return pins
 
 
+def clean(name):
+    """A Yosys name as a SPICE node or instance name."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$"))
+
+
 def bit_names(module):
     names = {}
     # Ports first, then named nets, so that a port keeps its own name
@@ -36,11 +41,16 @@ def bit_names(module):
         for index, bit in enumerate(port["bits"]):
             names.setdefault(bit, name if width == 1 else f"{name}_{index}")
     for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
-        clean = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$"))
+        base = clean(name)
         width = len(net["bits"])
         for index, bit in enumerate(net["bits"]):
             if bit not in CONSTANT:
-                names.setdefault(bit, clean if width == 1 else f"{clean}_{index}")
+                names.setdefault(bit, base if width == 1 else f"{base}_{index}")
+    # Cleaning can map two Yosys names onto one, which would short two nets
+    seen = {}
+    for bit, name in names.items():
+        if seen.setdefault(name, bit) != bit:
+            raise NetlistError(f"two nets are named {name}")
     return names
 
 
@@ -74,7 +84,7 @@ def convert(design, top, kit_pins):
     lines = [f".subckt {top} {' '.join(ports)} VDD VSS"]
     for cell_name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
-        instance = re.sub(r"[^A-Za-z0-9_]", "_", cell_name.lstrip("\\$"))
+        instance = clean(cell_name)
         if kind not in kit_pins:
             raise NetlistError(f"cell {cell_name} is {kind}, which the kit's SPICE library lacks")
         nodes = []

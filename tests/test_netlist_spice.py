@@ -86,3 +86,16 @@ def test_empty_cell_library_fails(tmp_path):
     cells.write_text("* nothing\n")
     result, _ = run(CASES / "two_cells.json", tmp_path, cells=cells)
     assert result.returncode == 1
+
+
+def test_two_nets_cleaned_to_one_name_fail(tmp_path):
+    design = json.loads((CASES / "two_cells.json").read_text())
+    # "g.x" and "g_x" both clean to g_x, which would short the two nets
+    design["modules"]["pair"]["netnames"] = {"g.x": {"hide_name": 0, "bits": [6]},
+                                             "g_x": {"hide_name": 0, "bits": [7]}}
+    netlist = tmp_path / "clash.json"
+    netlist.write_text(json.dumps(design))
+    result, out = run(netlist, tmp_path)
+    assert result.returncode == 1
+    assert "two nets are named g_x" in result.stderr
+    assert not out.exists()
