@@ -495,12 +495,13 @@ Array resistors as one device
    took about 6 % less CPU time, within the spread of single runs.
 
 Cost of a tune run against the last landed bench (open)
-   fab2bc4's tune bench and today's, each at tt with 5 pF and started
-   together in their own copies of the tree beside the equivalence runs,
-   took 10.8 and 5.6 CPU minutes (`time signoff sim ... tune --corner tt
-   --at coffset=5p`, user plus system): 52 % against the aim of 40 %. An
-   earlier pair, with a five-code window and more runs beside it, took
-   17.9 and 10.1 minutes (56 %). The digital phase gating saved 20 to
+   fab2bc4's tune bench and that of 683913e (the tune bench as it
+   stands), each at tt with 5 pF and started together in their own
+   copies of the tree beside the equivalence runs, took 10.8 and 5.6 CPU
+   minutes (`time signoff sim ... tune --corner tt --at coffset=5p`, user
+   plus system): 52 % against the aim of 40 %. An earlier pair, fab2bc4
+   against e824d13 (five-code window, VCP left to the operating point)
+   with more runs beside it, took 17.9 and 10.1 minutes (56 %). The digital phase gating saved 20 to
    30 % of a burst, not the 66 to 78 % of the stand-in measurement above:
    the eleven output cells and the two load copies stay transistors, the
    time points hardly change (58,000 against 60,000 at ss, nearly all at
@@ -571,6 +572,15 @@ Decisions not monotonic near the flip
    0.25 ns steps against a regeneration time of 0.17 ns), so the old and
    the new figures are both crossings of the same deck. We keep the step
    and method of the plan; decision_error stays within its 2 mV.
+
+ngspice control-language traps
+   Three first drafts of the window's hold loop failed silently or with an
+   empty figure: `meas` takes no differential vector such as v(la,lb)
+   (the difference is now a `let` vector, made again after each resume);
+   `<` in a `let` is read as a redirection and `&` in a `while` as
+   nothing useful (the loop uses lt, eq and and); and a `stop when`
+   condition stays armed after it fires, so `resume` stopped again at
+   once until `delete all` cleared it.
 
 Bench time-outs under load
    Nine tune runs, the power bench and a helper's runs on eight cores

@@ -127,8 +127,8 @@ machine is close to its CPU time.
 | Whole `.ci/run` | | 86 min wall, 559 CPU min | 15.8 min wall, 92.7 CPU min | 180 CPU min | |
 
 CI thus meets its aims of 30 minutes and 180 CPU minutes. The side-by-side
-measure misses: fab2bc4's tune bench and today's, at tt with 5 pF, started
-together on this machine, took 10.8 and 5.6 CPU minutes, 52 % against the
+measure misses: fab2bc4's tune bench and that of 683913e (the tune bench as
+it stands), at tt with 5 pF, started together on this machine, took 10.8 and 5.6 CPU minutes, 52 % against the
 aim of 40 %. The digital phase gating saved 20 to 30 % of a burst rather
 than the 66 to 78 % that a stand-in measurement had promised, because the
 eleven cells that drive the analog blocks stay transistors and the time
