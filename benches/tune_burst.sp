@@ -23,3 +23,7 @@ cpin_done done 0 50f
 * at 0 its hold capacitor is undefined: one netlist found 0.68 V and another
 * 3.0 V, and TAP carried the difference through the whole burst.
 .ic v(vrect)={vrect_start} v(xdut.xfront.xbank.xdriver.vcp)={vrect_start}
+
+* At ngspice's default of 1 uV the Newton loop took six to seven iterations a
+* time point here; at 10 uV it takes three, and no final code moved (design notes).
+.options vntol=10u
