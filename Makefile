@@ -10,7 +10,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTEST = $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -m pytest --version >/dev/null 2>&1 && { echo $$p -m pytest; break; }; done)
 LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice
 
-.PHONY: all setup logic layout layout-png burst tune-cells unit test signoff clean
+.PHONY: all setup logic layout layout-png burst tune-cells flow unit test signoff clean
 
 all: logic
 
@@ -57,6 +57,10 @@ burst: logic layout
 CORNER ?= tt
 tune-cells: logic layout
 	TUNE_PHASE=cells signoff sim signoff/gistank_tuner.toml tune --corner $(CORNER) --at coffset=5p
+
+# The stock OpenROAD flow on the logic in build/flow, and its three figures
+flow:
+	$(PYTHON) benches/flow_bench.py
 
 # The bench runners' tests read the synthesised phase cells
 unit: logic

@@ -13,7 +13,8 @@ if [ -n "$missing" ]; then
 fi
 
 # Tools of the machine image, which no registry serves; a missing one fails here
-for tool in signoff ngspice iverilog vvp yosys magic klayout; do
+for tool in signoff ngspice iverilog vvp yosys magic klayout openroad; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: no OpenROAD flow at ${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
