@@ -58,7 +58,9 @@ offset; a negative margin is a miss.
 | bank_monotonic | 1 | 1 | 1 | 1 | | met |
 | model_code, model_swing, model_fine_sweep | | | | | | not built |
 | logic_bench, logic_reset | | | | | | not built |
-| flow_setup, flow_hold, flow_violations | | | | | | not built |
+| flow_setup | at least 0 ns | 2.921 (worst of slow and fast) | | | 2.921 ns | met (`signoff sim`, not yet in CI) |
+| flow_hold | at least 0 ns | 0.059 (worst of slow and fast) | | | 0.059 ns | met (`signoff sim`, not yet in CI) |
+| flow_violations | at most 0 | 0 | | | 0 | met (`signoff sim`, not yet in CI) |
 | rect_hold_leak (ours) | at most 1 uA | 0.0036 | 0.0031 | 0.0066 | 0.993 uA | met |
 | supply_settled (ours) | at most 10 mV | 10.85, 4.29, 21.94 | 1.81, 1.57, 3.88 | 0.55, 0.61, 0.78 | -11.94 mV | open |
 | decision_error (ours) | within 2 mV | -0.76 | -1.45 | +0.41 | 0.55 mV | met |
@@ -124,6 +126,7 @@ machine is close to its CPU time.
 | decision | 3 | 6 to 9.5 min | 1.0 min | 3 | 2.9 min |
 | bank, rectifier | 3 + 3 | under 1 min | 0.7, 0.1 min | | 2.2 min |
 | cap_array.toml (DRC, LVS, extraction, rows, fault) | 1 | 2 min | 70 s (its report's step times) | 5 | 1.2 min |
+| flow (not yet in a CI run) | 1 | | 2.2 min (`/usr/bin/time`, user and sys) | 5 | 2.2 min |
 | Whole `.ci/run` | | 86 min wall, 559 CPU min | 15.8 min wall, 92.7 CPU min | 180 CPU min | |
 
 CI thus meets its aims of 30 minutes and 180 CPU minutes. The side-by-side
@@ -148,6 +151,7 @@ On a fresh machine of the chip kind, from the repository's root:
 |---|---|
 | `make setup burst` | installs what is missing, builds the logic, draws the bank's array, and runs the tune bench at the typical corner at 0, 5 and 10 pF (`signoff sim`), printing its figures |
 | `make setup test` | installs what is missing, builds the logic, draws the bank's array, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make flow` | runs the stock OpenROAD flow on the logic in `build/flow/orfs` and prints the flow bench's three figures |
 
 `make setup burst` exits with make's Error 1 whenever any row that the tune
 bench feeds is missed or gives no figure, after printing every figure it
@@ -167,8 +171,9 @@ transistor cells instead of digital gates, for the equivalence runs.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit for each block; the bank is two leaf cells, `cap_array.spice` (units, switches and their resistors) and `bank_driver.spice`, wired by `cap_bank.spice`; `tuner_front.spice` (the five blocks wired) and `gistank_tuner.spice` (front end and logic) |
 | `layout/` | `cap_array.tcl`, the Magic script that draws the bank's array from the kit's device generators (`make layout`) |
+| `flow/` | the OpenROAD flow's design configuration of the logic (`config.mk`), its constraints (`constraint.sdc`) and the Tcl that keeps the phase cells through synthesis and clock tree synthesis |
 | `rtl/` | the search logic in SystemVerilog (`tuner_search.sv`), its phase gating in kit cells (`tuner_phase.sv`), the top (`tuner_logic.sv`) and the d_cosim wrapper |
-| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`), what the offset and decision decks share (`decision_common.spice`), and the logic as RTL in d_cosim with the phase cells as transistors (`tuner_logic_cosim.spice`) or as digital gates (`tuner_logic_gates.spice`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `startup_bench.py`, `bench_run.py`) and the gate writer with its delay deck (`phase_gates.py`) |
+| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`), what the offset and decision decks share (`decision_common.spice`), and the logic as RTL in d_cosim with the phase cells as transistors (`tuner_logic_cosim.spice`) or as digital gates (`tuner_logic_gates.spice`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `startup_bench.py`, `bench_run.py`) and the gate writer with its delay deck (`phase_gates.py`); the flow bench (`flow_bench.py`) and its timing run (`flow_sta.tcl`) |
 | `scripts/` | build tools: Yosys synthesis, the netlist writer for the kit's SPICE cells, the layout picture, set-up |
 | `signoff/` | the macro's configuration, the exact copy of the locked limits, the array's configuration (`cap_array.toml`, kind analog) and the open items |
 | `tests/` | unit tests of our own scripts and of the search logic; inputs and the planted faults' patches in `tests/cases/` |
@@ -186,6 +191,7 @@ transistor cells instead of digital gates, for the equivalence runs.
 | decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | 1.0 min | 15 min |
 | bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | 0.7 min | 5 min |
 | rectifier | deck | the rectifier on the tank, RECT_HOLD toggling at 500 kHz | hold_leak_ua, vrect_v | 5 s | 5 min |
+| flow | command (`benches/flow_bench.py`), no corners | the stock OpenROAD flow on the logic, RTL to routed GDS and KLayout DRC, then the routed logic timed in openroad at the slow and the fast corner, one at a time | setup_slack_ns, hold_slack_ns, route_violations | 2.2 min (one run by hand) | 10 min |
 | array (cap_array.toml) | deck | the extracted array alone, gates at the driver's level for the corner, AC at 13.56 MHz for every code | dnl_lsb, monotonic, substrate_diff_ff | 9 s for three corners | 5 min |
 
 Block decks that no row reads yet: `bias.sp`, `comparator.sp` (decision
@@ -208,3 +214,68 @@ ngspice process, and a stepped sweep on one transient reads the wrong swing
 runs because the logic as transistor cells beside the tank did not finish a
 burst in 45 minutes; each current is averaged over its own run, and the
 bench fails unless both runs reach DONE on the same CLK edge.
+
+## The logic in the stock flow
+
+`make flow` (and the flow bench under signoff) runs the kit's stock
+OpenROAD flow, ORFS at `$FLOW_HOME`, on `tuner_logic` with the sky130hd
+platform, `flow/config.mk` and `flow/constraint.sdc`: synthesis from the
+same RTL through Yosys' built-in slang reader, a 70 um square die whose 60 um
+core is 56 % filled, placement, clock tree, routing, the final GDS and
+KLayout's DRC of it. Each run starts from an empty folder. The flow repairs
+timing at a slow and a fast corner (`ss_100C_1v60` and `ff_n40C_1v95`, as
+signoff times a sky130hd block) and only after the clock tree is built,
+since the port delays count from the tree's mean clock arrival at the
+registers (`at_mean_arrival`, `flow/post_cts.tcl`).
+
+| Port | Constraint |
+|---|---|
+| CLK | 2000 ns; uncertainty 0.25 ns for setup, 0.1 ns for hold |
+| RESULT | valid 1 to 50 ns after CLK's rising edge: the strobe comes three delay cells after it and the comparator decides tens of ns later |
+| READY | at most 5 ns to the phase gating's outputs, no hold check: the comparator's self-timed handshake |
+| PD, POR_N | at most 20 ns to every flop and output, no hold or removal check: their release is taken by the synchroniser |
+| outputs | settled within 100 ns of the edge that launched them, 20 fF each, and not before the registers' mean clock |
+
+A 5 % derate applies to cells and nets, early and late. The phase cells of
+`rtl/tuner_phase.sv` set the strobe and the non-overlap, so we keep them as
+written: `flow/preserve.tcl` marks the 27 cells, the nets that they drive
+and READY dont_touch, and nothing resizes, removes or buffers them. Clock
+tree synthesis needs two more steps (`flow/pre_cts.tcl`): it would build
+trees on the delay chain's nets, so it skips them, and it feeds the chain's
+AND gate from a tree buffer like a register, which that cell's dont_touch
+forbids (ODB-0370), so we lift it for that step alone. The bench compares
+each phase cell's kit cell in the routed layout with the synthesised
+netlist and fails on any change.
+
+ORFS times its corners in one session with nominal parasitics, so the
+bench times the routed logic again, one corner at a time, as signoff times
+a block (`benches/flow_sta.tcl`): the corner's Liberty, parasitics
+extracted with the kit's maximum RC rules at the slow corner and minimum
+at the fast one, the SDC read after them, and the derate. The worst slack
+covers every check of its kind: setup, recovery, the maximum delays and
+the ports for setup; hold, removal and the ports for hold.
+route_violations adds detailed routing's violations at its end, the
+antenna nets left after routing and the items of KLayout's DRC report. A
+failed step, a missing report or an unread line ends the bench with a
+message and no figure.
+
+| Figure | slow | fast | Worst | Where |
+|---|---|---|---|---|
+| setup_slack_ns | 2.921 | 4.429 | 2.921 | READY to RST through the phase gating, against its 5 ns |
+| hold_slack_ns | 0.376 | 0.059 | 0.059 | CMP_CLK against the registers' clock |
+| route_violations | | | 0 | 0 in routing, 0 antenna nets, 0 in KLayout's DRC |
+
+Five runs gave the same figures: `signoff sim signoff/gistank_tuner.toml
+flow` twice and the bench by hand three times. The worst hold is a
+clock path through the phase cells, which the flow may not change, and
+the timer takes the strobe gate's earliest input, three delay cells before
+the strobe really rises, so it is pessimistic. ORFS's own final report,
+both corners in one session, gives 2.927 and 0.057 ns. One run of the
+bench took 2.2 CPU minutes (119.9 s user and 13.7 s sys, `/usr/bin/time
+python3 benches/flow_bench.py`, the flow on 2 cores with other runs on
+the machine) and 1.8 minutes of wall time.
+
+The flow's `make lvs` fails as installed: KLayout stops reading the
+flow's own concatenated CDL with "Pin count mismatch between circuit
+definition and circuit call: 6 expected, got 7". LVS of the logic is
+therefore not among the flow's figures (logic_lvs in the open items).
