@@ -12,6 +12,8 @@ import sys
 
 from bench_run import ROOT, BenchError, cpu_seconds, deck_text, require, run_ngspice
 from phase_gates import PhaseGateError, prepare
+from tune_model import (block_parameters, farads, model_figures, offset_bound, parameter_lines,
+                        run_model)
 
 
 BURST = ROOT / "benches" / "tune_burst.sp"
@@ -148,7 +150,8 @@ def burst_control(vdd):
     half = vdd / 2
     pins = [f"c{bit}" for bit in range(6)]
     supplies = [dut_node("xbank.xdriver.vsup"), dut_node("xbank.tap")]
-    saved = (["la", "lb", "done", "clk", "xdut.rect_hold", "xdut.result", "xdut.cmp_clk", "xdut.ready", "xdut.rst"]
+    saved = (["la", "lb", "done", "clk", "xdut.rect_hold", "xdut.result", "xdut.cmp_clk", "xdut.ready", "xdut.rst",
+              "xdut.xfront.ca", "xdut.xfront.cb"]
              + pins + [dut_node(node) for node in SLOW_NODES])
     lines = [".control", "set num_threads=1", "save " + " ".join(saved),
              f"tran 2n {RELEASE + 56e-6 + SETTLE:.6g} 0 2n",
@@ -183,6 +186,8 @@ def burst_control(vdd):
             lines.append(f"let t_edge = t_start + {(cycle + 1) * CLOCK_PERIOD:.6g}")
             for name, node in [("clk", "clk"), ("strobe", "xdut.cmp_clk"), ("ready", "xdut.ready"), ("close", "xdut.rst")]:
                 lines.append(f"meas tran {name}{cycle // 2} when v({node})={half:.6g} rise=1 td=$&t_edge")
+            # Held values as the comparator sees them at the decision edge
+            lines += [f"meas tran {side}{cycle // 2} find v(xdut.xfront.{side}) at=$&t_edge" for side in ["ca", "cb"]]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -274,10 +279,10 @@ def main():
         if decided != final:
             raise BenchError(f"final code {final}, the decisions call for {decided}")
         for index in range(SEARCH_CYCLES // 2):
-            edge, strobe, ready, close = require(
-                burst, [f"{name}{index}" for name in ("clk", "strobe", "ready", "close")], "the burst")
+            edge, strobe, ready, close, held_a, held_b = require(
+                burst, [f"{name}{index}" for name in ("clk", "strobe", "ready", "close", "ca", "cb")], "the burst")
             print(f"decision {index} strobe {1e9 * (strobe - edge):.3f} ns ready {1e9 * (ready - edge):.3f} ns"
-                  f" close {1e9 * (close - edge):.3f} ns")
+                  f" close {1e9 * (close - edge):.3f} ns ca {1e3 * held_a:.2f} mV cb {1e3 * held_b:.2f} mV")
         # A row of our own holds this within 10 mV, so that the swings are read settled
         print(f"supply_drift_mv = {1e3 * settled_supplies(burst):.6g}")
 
@@ -292,9 +297,22 @@ def main():
         for code in sorted(swings):
             print(f"window code {code} swing {swings[code]:.6g} held {1e6 * holds[code]:.3g} us")
         figures = tune_figures(final, tuned, swings)
+
+        # The model at this corner, against this burst
+        corner = os.environ.get("SIGNOFF_CORNER", "no corner")
+        params, divider = block_parameters(folder, header, netlist, final, states, SLOW_NODES)
+        bound = offset_bound(params, divider)
+        for line in parameter_lines(params, final, divider, bound, corner):
+            print(line)
+        model = run_model(folder, params, farads(coffset), bound)
+        for name in ["model_final_code", "model_best_code", "model_tuned_swing_v"]:
+            print(f"{name} = {model[name]:.6g}")
+        model_rows = model_figures(model, final, tuned)
     except (OSError, ValueError, KeyError, BenchError, PhaseGateError) as error:
         print(f"tune_bench: {error}", file=sys.stderr)
         return 1
+    for name, value in model_rows.items():
+        print(f"{name} = {value:.6g}")
     if figures is None:
         # Left unprinted, these figures fail their rows
         print("tune_bench: the largest swing lies on the window's edge", file=sys.stderr)
