@@ -57,7 +57,8 @@ offset; a negative margin is a miss.
 | bank_dnl | at most 0.5 LSB | 0.173 | 0.168 | 0.176 | 0.324 LSB | met (extracted array, driver schematic) |
 | bank_monotonic | 1 | 1 | 1 | 1 | | met |
 | model_code, model_swing, model_fine_sweep | | | | | | not built |
-| logic_bench, logic_reset | | | | | | not built |
+| logic_bench | 0 failures | 0 | | | 0 | met (`signoff sim`, not yet in a CI run) |
+| logic_reset | 0 unknown outputs | 0 | | | 0 | met (`signoff sim`, not yet in a CI run) |
 | flow_setup, flow_hold, flow_violations | | | | | | not built |
 | rect_hold_leak (ours) | at most 1 uA | 0.0036 | 0.0031 | 0.0066 | 0.993 uA | met |
 | supply_settled (ours) | at most 10 mV | 10.85, 4.29, 21.94 | 1.81, 1.57, 3.88 | 0.55, 0.61, 0.78 | -11.94 mV | open |
@@ -78,7 +79,9 @@ Two planted faults are caught, each a patch in `tests/cases/` that signoff
 applies to a copy: `fault_circuit.patch` gates bit 3's output inverter from
 the wrong side of its level shifter (bank_monotonic reads 0 at tt, ss and
 ff), and `fault_layout.patch` draws one bit-3 unit of each half 14 um square
-(array_dnl 0.683 to 0.696 LSB).
+(array_dnl 0.683 to 0.696 LSB). A third, `fault_logic.patch`, makes the
+search read RESULT with the wrong polarity; on signoff's patched copy the
+logic bench reads 8107 failures (not yet in a CI run).
 
 The search lands within 1 LSB of the swept best code at every corner and
 offset, and the rows met are those met in the CI run of the corners work.
@@ -148,6 +151,7 @@ On a fresh machine of the chip kind, from the repository's root:
 |---|---|
 | `make setup burst` | installs what is missing, builds the logic, draws the bank's array, and runs the tune bench at the typical corner at 0, 5 and 10 pF (`signoff sim`), printing its figures |
 | `make setup test` | installs what is missing, builds the logic, draws the bank's array, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `signoff sim signoff/gistank_tuner.toml logic` | runs the logic bench and the reset test in Icarus (about 4 s, nothing to build first), printing each failure, failures and unknown_outputs |
 
 `make setup burst` exits with make's Error 1 whenever any row that the tune
 bench feeds is missed or gives no figure, after printing every figure it
@@ -167,8 +171,9 @@ transistor cells instead of digital gates, for the equivalence runs.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit for each block; the bank is two leaf cells, `cap_array.spice` (units, switches and their resistors) and `bank_driver.spice`, wired by `cap_bank.spice`; `tuner_front.spice` (the five blocks wired) and `gistank_tuner.spice` (front end and logic) |
 | `layout/` | `cap_array.tcl`, the Magic script that draws the bank's array from the kit's device generators (`make layout`) |
+| `model/` | the real-number model of bank, tank, detector and comparator around `tuner_logic`, for Icarus |
 | `rtl/` | the search logic in SystemVerilog (`tuner_search.sv`), its phase gating in kit cells (`tuner_phase.sv`), the top (`tuner_logic.sv`) and the d_cosim wrapper |
-| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`), what the offset and decision decks share (`decision_common.spice`), and the logic as RTL in d_cosim with the phase cells as transistors (`tuner_logic_cosim.spice`) or as digital gates (`tuner_logic_gates.spice`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `startup_bench.py`, `bench_run.py`) and the gate writer with its delay deck (`phase_gates.py`) |
+| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`), what the offset and decision decks share (`decision_common.spice`), and the logic as RTL in d_cosim with the phase cells as transistors (`tuner_logic_cosim.spice`) or as digital gates (`tuner_logic_gates.spice`); the Icarus benches of the logic (`logic_tb.sv`, `logic_reset_tb.sv`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `startup_bench.py`, `logic_bench.py`, `bench_run.py`) and the gate writer with its delay deck (`phase_gates.py`) |
 | `scripts/` | build tools: Yosys synthesis, the netlist writer for the kit's SPICE cells, the layout picture, set-up |
 | `signoff/` | the macro's configuration, the exact copy of the locked limits, the array's configuration (`cap_array.toml`, kind analog) and the open items |
 | `tests/` | unit tests of our own scripts and of the search logic; inputs and the planted faults' patches in `tests/cases/` |
@@ -186,6 +191,7 @@ transistor cells instead of digital gates, for the equivalence runs.
 | decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | 1.0 min | 15 min |
 | bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | 0.7 min | 5 min |
 | rectifier | deck | the rectifier on the tank, RECT_HOLD toggling at 500 kHz | hold_leak_ua, vrect_v | 5 s | 5 min |
+| logic | command (`benches/logic_bench.py`) | the RTL logic with the phase cells as the kit's functional models, in Icarus around the real-number model with nominal parameters that the script writes from the design's values (`benches/logic_tb.sv`): 283 self-checked bursts over the fine sweep of 0 to 12 pF, again with bit 0 decided 40 ns after the twelfth edge, PD in each half of each search cycle, CLK stopped in power-down, POR_N low in the search, after DONE and asleep, READY lost on each decision and a comparator that never decides; then the logic alone from power-on with PD high and low (`benches/logic_reset_tb.sv`) | failures, unknown_outputs | 3.1 to 3.8 s (its cpu_s in three `signoff sim` runs beside other simulations; not yet in a CI run) | 1 min |
 | array (cap_array.toml) | deck | the extracted array alone, gates at the driver's level for the corner, AC at 13.56 MHz for every code | dnl_lsb, monotonic, substrate_diff_ff | 9 s for three corners | 5 min |
 
 Block decks that no row reads yet: `bias.sp`, `comparator.sp` (decision
