@@ -25,5 +25,6 @@ cpin_done done 0 50f
 .ic v(vrect)={vrect_start} v(xdut.xfront.xbank.xdriver.vcp)={vrect_start}
 
 * At ngspice's default of 1 uV the Newton loop took six to seven iterations a
-* time point here; at 10 uV it takes three, and no final code moved (design notes).
-.options vntol=10u
+* time point here; at 10 uV it takes three. With KLU a burst takes 16 % less CPU
+* than with the default solver. No final code moved with either (design notes).
+.options vntol=10u klu

@@ -27,5 +27,6 @@ xbk4 s4 0 0 vdd vdd k4 sky130_fd_sc_hd__buf_2
 xbk5 s5 0 0 vdd vdd k5 sky130_fd_sc_hd__buf_2
 
 * At ngspice's default of 1 uV the Newton loop took six to seven iterations a
-* time point here; at 10 uV it takes three, and no final code moved (design notes).
-.options vntol=10u
+* time point here; at 10 uV it takes three. With KLU a burst takes 16 % less CPU
+* than with the default solver. No final code moved with either (design notes).
+.options vntol=10u klu
