@@ -18,7 +18,7 @@ from bench_run import ROOT, BenchError, cpu_seconds
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_VERILOG = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 RTL = ["rtl/tuner_search.sv", "rtl/tuner_phase.sv", "rtl/tuner_logic.sv"]
-MODEL = ["model/model_params.sv", "model/bank.sv", "model/tank.sv", "model/detector.sv",
+MODEL = ["model/model_params.sv", "model/bank.sv", "model/tank.sv", "model/tank_probe.sv", "model/detector.sv",
          "model/comparator.sv", "model/tuner_model.sv"]
 # A run takes about 3 s; only a hung simulation goes this far
 TIMEOUT_S = 60

@@ -38,13 +38,8 @@ module logic_tb;
   wire [12:0] outputs = {code, done, u_model.en, u_model.s_a, u_model.s_b, u_model.cmp_clk, u_model.rst,
                          u_model.rect_hold};
 
-  // Probe bank and tank, the rectifier feeding, for the model's best code
-  logic [5:0] probe_code = '0;
-  real        probe_c_f, probe_g_s, probe_peak_v;
-
-  bank u_probe_bank (.code(probe_code), .c_f(probe_c_f), .g_s(probe_g_s));
-  tank u_probe_tank (.code(probe_code), .c_bank_f(probe_c_f), .g_bank_s(probe_g_s), .c_offset_f(0.0), .loaded(1'b1),
-                     .peak_v(probe_peak_v));
+  // The model's best code
+  tank_probe u_probe ();
 
   // Failures
 
@@ -123,19 +118,6 @@ module logic_tb;
     return cycle % 2 == 0 ? decided | 6'(weight) : decided | 6'(weight - 1);
   endfunction
 
-  task automatic best_code(input real c_offset, output int best);
-    real peak, best_peak;
-    best = 0;
-    best_peak = 0.0;
-    for (int c = 0; c < CODES; c++) begin
-      probe_code = 6'(c);
-      #1 peak = u_probe_tank.peak_of(probe_c_f, probe_g_s, c_offset, 1'b1);
-      if (peak > best_peak) begin
-        best = c;
-        best_peak = peak;
-      end
-    end
-  endtask
 
   // Hand-over on decision edge index: the strobe on the edge, then the next
   // sample switch and P's reset at READY, or at the falling edge without it
@@ -273,7 +255,7 @@ module logic_tb;
     final_code = code;
     bursts++;
     if (check_best) begin
-      best_code(c_offset, best);
+      u_probe.best_code(c_offset, best);
       if ((final_code > best ? final_code - best : best - final_code) > worst_lsb)
         worst_lsb = final_code > best ? final_code - best : best - final_code;
       if (final_code > best + 1 || final_code < best - 1)

@@ -9,7 +9,7 @@ from bench_run import ROOT, BenchError, deck_text, require, run_ngspice
 MODEL_TANK = ROOT / "benches" / "model_tank.sp"
 MODEL_FRONT = ROOT / "benches" / "model_front.sp"
 MODEL_COMPARATOR = ROOT / "benches" / "model_comparator.sp"
-MODEL_SOURCES = ["model_params.sv", "bank.sv", "tank.sv", "detector.sv", "comparator.sv", "tuner_model.sv",
+MODEL_SOURCES = ["model_params.sv", "bank.sv", "tank.sv", "tank_probe.sv", "detector.sv", "comparator.sv", "tuner_model.sv",
                  "tune_model_tb.sv"]
 RTL_SOURCES = ["tuner_search.sv", "tuner_phase.sv", "tuner_logic.sv"]
 KIT_VERILOG = "/sky130A/libs.ref/sky130_fd_sc_hd/verilog/"

@@ -21,32 +21,7 @@ module tune_model_tb;
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
-  // A second bank and tank, the rectifier feeding, for the tuned peak at any code
-  logic [5:0] probe_code = '0;
-  real        probe_offset_f = 0.0, probe_c_f, probe_g_s, probe_peak_v;
-
-  bank u_probe_bank (.code(probe_code), .c_f(probe_c_f), .g_s(probe_g_s));
-  tank u_probe_tank (.code(probe_code), .c_bank_f(probe_c_f), .g_bank_s(probe_g_s), .c_offset_f(probe_offset_f), .loaded(1'b1),
-                     .peak_v(probe_peak_v));
-
-  task automatic tuned_peak(input int at_code, input real c_offset, output real peak);
-    probe_code = 6'(at_code);
-    probe_offset_f = c_offset;
-    #1 peak = u_probe_tank.peak_of(probe_c_f, probe_g_s, c_offset, 1'b1);
-  endtask
-
-  task automatic best_code(input real c_offset, output int best);
-    real peak, best_peak;
-    best = 0;
-    best_peak = 0.0;
-    for (int c = 0; c < CODES; c++) begin
-      tuned_peak(c, c_offset, peak);
-      if (peak > best_peak) begin
-        best = c;
-        best_peak = peak;
-      end
-    end
-  endtask
+  tank_probe u_probe ();
 
   // One burst from PD release; returns the final code, or -1 without DONE
   task automatic burst(input real c_offset, input real extra, output int final_code);
@@ -89,13 +64,13 @@ module tune_model_tb;
       $display("tune_model_tb: no DONE at the bench's offset");
       $fatal(1);
     end
-    best_code(c_offset, best);
-    tuned_peak(final_code, c_offset, peak);
+    u_probe.best_code(c_offset, best);
+    u_probe.tuned_peak(final_code, c_offset, peak);
     $display("model_final_code = %0d", final_code);
     $display("model_best_code = %0d", best);
     $display("model_tuned_swing_v = %.6f", peak);
     for (int c = 0; c < CODES; c++) begin
-      tuned_peak(c, c_offset, peak);
+      u_probe.tuned_peak(c, c_offset, peak);
       $display("curve %0d %.6f", c, peak);
     end
 
@@ -103,7 +78,7 @@ module tune_model_tb;
     worst = 0;
     for (int step = 0; step < SWEEP_STEPS; step++) begin
       c_offset = step * 0.1e-12;
-      best_code(c_offset, best);
+      u_probe.best_code(c_offset, best);
       for (int side = -1; side <= 1; side += 2) begin
         burst(c_offset, side * bound, final_code);
         if (final_code < 0) begin
