@@ -10,7 +10,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTEST = $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -m pytest --version >/dev/null 2>&1 && { echo $$p -m pytest; break; }; done)
 LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice
 
-.PHONY: all setup logic layout layout-png burst tune-cells flow unit test signoff clean
+.PHONY: all setup logic layout layout-png burst tune-cells flow unit test signoff datasheet-plots fine-sweep clean
 
 all: logic
 
@@ -61,6 +61,14 @@ tune-cells: logic layout
 # The stock OpenROAD flow on the logic in build/flow, and its three figures
 flow:
 	$(PYTHON) benches/flow_bench.py
+
+# Datasheet plots and the model's fine sweep at every corner, both read from
+# the tune runs of the last `make signoff`
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/gistank_tuner doc
+
+fine-sweep:
+	$(PYTHON) scripts/fine_sweep.py build/signoff/gistank_tuner
 
 # The bench runners' tests read the synthesised phase cells
 unit: logic

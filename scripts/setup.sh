@@ -3,8 +3,9 @@
 set -euo pipefail
 
 missing=""
-# pytest from Debian: its pip refuses to install into the system Python
-for package in make python3 python3-pytest; do
+# pytest and matplotlib (datasheet plots) from Debian: its pip refuses to
+# install into the system Python
+for package in make python3 python3-pytest python3-matplotlib; do
   dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
 done
 if [ -n "$missing" ]; then

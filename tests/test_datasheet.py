@@ -1,0 +1,63 @@
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+
+def sweep_log(errors):
+    """242 sweep lines whose final codes miss the best by the given errors, in turn."""
+    lines = []
+    for step in range(121):
+        for side, sign in enumerate([-1, 1]):
+            error = errors[(2 * step + side) % len(errors)]
+            lines.append(f"sweep {step / 10:.1f} pF offset {sign * 7.3:+.2f} mV final {30 + error} best 30")
+    return "\n".join(lines) + "\n"
+
+
+def run_folder(tmp_path, logs):
+    for corner, text in logs.items():
+        folder = tmp_path / "spec" / "tune" / f"{corner}_coffset_5p"
+        folder.mkdir(parents=True)
+        (folder / "model.log").write_text(text)
+    return tmp_path
+
+
+def fine_sweep(folder):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "fine_sweep.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+def test_fine_sweep_counts_and_lists_misses(tmp_path):
+    folder = run_folder(tmp_path, {"tt": sweep_log([0]), "ss": sweep_log([1, -3]), "ff": sweep_log([3, 0])})
+    result = fine_sweep(folder)
+    assert result.returncode == 0, result.stderr
+    assert "| tt | 242 of 242 | 0 | +-7.30 |" in result.stdout
+    assert "| ss | 121 of 242 | 3 | +-7.30 |" in result.stdout
+    assert "| ff | 121 of 242 | 3 | +-7.30 |" in result.stdout
+    assert "miss: ss, 0.0 pF, offset +7.30 mV: final 27, best 30" in result.stdout
+    assert "miss: ff, 0.0 pF, offset -7.30 mV: final 33, best 30" in result.stdout
+    assert result.stdout.count("miss:") == 242
+
+
+def test_fine_sweep_fails_on_a_short_or_missing_log(tmp_path):
+    short = sweep_log([0]).splitlines()[:-1]
+    folder = run_folder(tmp_path, {"tt": sweep_log([0]), "ss": "\n".join(short) + "\n"})
+    result = fine_sweep(folder)
+    assert result.returncode == 1
+    assert "241 searches" in result.stderr
+
+
+def test_plot_readers(tmp_path):
+    import datasheet_plots
+    text = "window code 27 swing 3.905\nwindow code 28 swing 3.933\nfinal_code = 28\n"
+    assert datasheet_plots.window_swings(text) == {27: 3.905, 28: 3.933}
+    assert datasheet_plots.figure(text, "final_code") == 28
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.figure(text, "tuned_swing_v")
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.model_curve("curve 0 3.1\n")
+    assert len(datasheet_plots.sweep_rows(sweep_log([0, 2]))) == 242
