@@ -302,7 +302,7 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "no corner")
         params, divider = block_parameters(folder, header, netlist, final, states, SLOW_NODES)
         bound = offset_bound(params, divider)
-        for line in parameter_lines(params, final, divider, bound, corner):
+        for line in parameter_lines(params, final, farads(coffset), divider, bound, corner):
             print(line)
         model = run_model(folder, params, farads(coffset), bound)
         for name in ["model_final_code", "model_best_code", "model_tuned_swing_v"]:

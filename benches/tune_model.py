@@ -123,11 +123,11 @@ def offset_bound(params, divider):
     return min(OFFSET_DETECTOR * held_gain / divider, OFFSET_TANK * held_gain)
 
 
-def loaded_q(params, code):
-    """Tank Q at a code with the rectifier feeding, at the higher peak."""
+def loaded_q(params, code, coffset):
+    """Tank Q at a code and offset with the rectifier feeding, at the higher peak."""
     zth = complex(params["zth_re"], params["zth_im"])
     conductance = (1 / zth).real + params[f"g_bank_{code}"] + params["g_load_high"]
-    return OMEGA * (params[f"c_bank_{code}"] + params["c_load_high"]) / conductance
+    return OMEGA * (params[f"c_bank_{code}"] + params["c_load_high"] + coffset) / conductance
 
 
 def run_model(folder, params, coffset, bound):
@@ -168,7 +168,7 @@ def model_figures(model, final_code, tuned_swing):
             "model_sweep_code_error_lsb": sweep}
 
 
-def parameter_lines(params, code, divider, bound, corner):
+def parameter_lines(params, code, coffset, divider, bound, corner):
     """The model's parameters as the datasheet shows them, each with its source."""
     lsb = (params["c_bank_63"] - params["c_bank_0"]) / 63
     voc = abs(complex(params["voc_re"], params["voc_im"]))
@@ -185,7 +185,8 @@ def parameter_lines(params, code, divider, bound, corner):
          f"{1e6 * params['g_load_high']:.1f} uS at {params['v_high']} V", "schematic, large signal"),
         ("rest of the front end, rectifier held", f"{1e12 * params['c_hold_high']:.3f} pF, "
          f"{1e6 * params['g_hold_high']:.1f} uS at {params['v_high']} V", "schematic, large signal"),
-        (f"loaded Q at code {code}", f"{loaded_q(params, code):.2f}", "from the rows above"),
+        (f"loaded Q at code {code} and the bench's offset", f"{loaded_q(params, code, coffset):.2f}",
+         "from the rows above"),
         ("divider gain", f"{divider:.4f}", "schematic, large signal"),
         ("held value per volt of tank peak", f"{held_gain:.4f}", "schematic, large signal"),
         ("comparator decision offset", f"{1e3 * params['cmp_offset']:.3f} mV", "schematic"),

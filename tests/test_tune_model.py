@@ -101,3 +101,11 @@ def test_model_without_a_parameter_fails(tmp_path):
     del params["zth_im"]
     with pytest.raises(BenchError):
         tune_model.run_model(tmp_path, params, 5e-12, 2e-3)
+
+
+def test_loaded_q_counts_the_offset_and_every_loss():
+    params = {"zth_re": 1e9, "zth_im": 0.0, "c_bank_5": 20e-12, "g_bank_5": 60e-6, "c_load_high": 1e-12,
+              "g_load_high": 40e-6}
+    # w (20 + 1 + 1) pF over 100 uS and the loop's 1 nS
+    assert tune_model.loaded_q(params, 5, 1e-12) == pytest.approx(OMEGA * 22e-12 / (100e-6 + 1e-9))
+    assert tune_model.loaded_q(params, 5, 0.0) == pytest.approx(OMEGA * 21e-12 / (100e-6 + 1e-9))
