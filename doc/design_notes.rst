@@ -494,28 +494,74 @@ Array resistors as one device
    0.173, 0.168, 0.176 after at tt, ss and ff), and the bank deck at tt
    took about 6 % less CPU time, within the spread of single runs.
 
-Cost of a tune run against the last landed bench (open)
-   fab2bc4's tune bench and that of 683913e (the tune bench as it
-   stands), each at tt with 5 pF and started together in their own
-   copies of the tree beside the equivalence runs, took 10.8 and 5.6 CPU
-   minutes (`time signoff sim ... tune --corner tt --at coffset=5p`, user
-   plus system): 52 % against the aim of 40 %. An earlier pair, fab2bc4
-   against e824d13 (five-code window, VCP left to the operating point)
-   with more runs beside it, took 17.9 and 10.1 minutes (56 %). The digital phase gating saved 20 to
-   30 % of a burst, not the 66 to 78 % of the stand-in measurement above:
-   the eleven output cells and the two load copies stay transistors, the
-   time points hardly change (58,000 against 60,000 at ss, nearly all at
-   the 2 ns maximum step), and what remains is the tank with the
-   extracted array, the bank driver, the rectifier, detector, comparator
-   and bias at every one of them. The window's three codes and the
-   earlier release give the rest. The next cuts would be the array's and
-   the driver's own cost, which the plan does not open, and the linear
-   solver: the tune burst at tt, 5 pF, run to 25 us with ngspice's KLU
-   instead of its default sparse solver, took 75 against 89 CPU s, and
-   VRECT and the swing moved by under 0.01 % (plain ngspice on the burst
-   deck of the CI run of f29dfd7, with signoff's .spiceinit). KLU is not
-   taken: a change of solver moves every figure by round-off, and the
-   near-tie at tt, 5 pF would need its own runs.
+Cost of a tune run against the last landed bench
+   fab2bc4's tune bench and that of 683913e, each at tt with 5 pF and
+   started together in their own copies of the tree, took 10.8 and 5.6
+   CPU minutes (`time signoff sim ... tune --corner tt --at coffset=5p`,
+   user plus system), 52 % against the aim of 40 %. The digital phase
+   gating saved 20 to 30 % of a burst, not the 66 to 78 % of the stand-in
+   measurement above: the eleven output cells and the two load copies
+   stay transistors, and nearly every time point sits at the 2 ns maximum
+   step with the tank and the analog blocks evaluated at each.
+
+   We then counted the simulator's work with `rusage all`, in plain
+   ngspice on the burst and window decks of a tune run at tt, 5 pF. The
+   whole burst took 60,941 accepted and 10,131 rejected time points,
+   261,397 Newton iterations and 260 s, about 70 % of it in loading the
+   devices. The first 6 us of a window code took 6.8 Newton iterations a
+   time point. Three settings were tried:
+
+   ==========================  ===========  ==========  ======
+   burst deck, tt, 5 pF        iterations   rejected    CPU
+   ==========================  ===========  ==========  ======
+   as in 683913e               261,397      10,131      260 s
+   vntol 10 uV                 221,154      9,861       216 s
+   vntol 10 uV, KLU            221,985      9,848       182 s
+   vntol 10 uV, KLU, trtol 7   173,730      655         166 s
+   ==========================  ===========  ==========  ======
+
+   At ngspice's default vntol of 1 uV some node kept the Newton loop
+   going for six to seven iterations a time point, where every tank node
+   already converges within reltol (1 mV at 1 V); at 10 uV the window
+   takes 3.1 iterations a time point and half the time. KLU, ngspice's
+   other sparse solver, changes only the round-off. ngspice sets trtol to
+   1 in any deck with XSPICE devices, so the burst runs at 1 and the
+   window at 7, and `set xtrtol=7` removed nearly every rejected point.
+
+   Each setting was run over all nine corners and offsets (`signoff sim
+   ... tune`, one copy of the tree each) against the CI run of 1d88f4a:
+
+   ==========  ===========================  ===========================  ===========================
+   corner      1d88f4a: final, best, error  vntol: final, best, error    vntol and KLU
+   ==========  ===========================  ===========================  ===========================
+   tt, 0       40, 41, 2.13 %               40, 41, 2.02 %               40, 41, 2.16 %
+   tt, 5 pF    28, 28, 3.86 %               28, 28, 4.12 %               28, 28, 4.07 %
+   tt, 10 pF   16, 16, 2.35 %               16, 16, 2.48 %               16, 16, 2.67 %
+   ss, 0       35, 35, 2.22 %               35, 35, 2.24 %               35, 35, 2.23 %
+   ss, 5 pF    24, 24, 3.33 %               24, 24, 3.40 %               24, 24, 3.40 %
+   ss, 10 pF   13, 13, 4.19 %               13, 13, 4.33 %               13, 13, 4.32 %
+   ff, 0       47, 48, 1.39 %               47, 47, 1.37 %               47, 47, 1.37 %
+   ff, 5 pF    33, 33, 2.72 %               33, 33, 2.77 %               33, 33, 2.86 %
+   ff, 10 pF   19, 19, 3.91 %               19, 19, 3.82 %               19, 19, 3.80 %
+   ==========  ===========================  ===========================  ===========================
+
+   Every final code stayed. The only best code that moved is ff with no
+   offset, where the window's codes 47 and 48 read 3.9574 and 3.9528 V
+   (0.12 % apart); KLU alone, with the default vntol, moved it the same
+   way (3.9579 and 3.9543 V), so it is a tie at the window's resolution.
+   The swing errors moved by 0.32 points at most (tt, 10 pF, with both
+   settings), against 0.01 with KLU alone and 0.13 with vntol alone, the
+   reading's own spread at 12 us, where no window code is steady yet.
+   trtol 7 moved four final codes by one code (tt with 0 and 5 pF, ss with
+   0, ff with 10 pF), so the burst keeps ngspice's trtol of 1. We took
+   vntol 10 uV and KLU in the burst and the window.
+
+   Side by side on this machine, fab2bc4's tune bench against the one
+   with vntol and KLU (ed450bb's decks), each in its own copy at tt, 5 pF
+   and started together, took 12.2 and 4.05 CPU minutes: 33 %. An earlier
+   pair with vntol alone took 11.4 and 4.9 minutes (43 %), and fab2bc4's
+   bench took 9.9 to 12.2 minutes in the five runs we made of it, depending on
+   what else ran beside it.
 
 Logic run stepped across clock edges (R4-2)
    The power bench's logic run, the synthesised logic as the kit's
@@ -688,3 +734,49 @@ Wake from a collapsed VRECT
    VRECT wells conduct; a load that stops at 0 V keeps it at 0 V. We set
    the held code with a bench-only wrapper, because the search writes the
    final code only at the end of a search.
+
+Model
+-----
+
+Small-signal parameters read the tank 24 % high
+   The first cut of the model took the rest of the front end from an AC
+   run of the front end at code 0 on a tank at rest. With that and the
+   bank's AC table it put the best codes at 41, 29 and 16 at tt (the
+   window's 41, 28 and 16), but a tuned peak of 4.95 V against the
+   macro's 3.78 to 3.88 V. The missing loss is large-signal: the
+   rectifier clamps each tank node to ground in turn, so the common mode
+   swings by about 2 V at twice the carrier and charges every node's
+   capacitance to substrate through the clamps, which AC does not see.
+   The front end is now driven by a sine of fixed peak across LA and LB,
+   floating, so that its common mode is left to the clamps as the coil
+   leaves it, and its admittance is the drive current's fundamental (one
+   A cycle, at 4.0 and 3.6 V, rectifier feeding and held). At tt, 5 pF
+   that gave 32 uS feeding and 26 uS held beyond the bank, about a tenth
+   of the coil's own loss, and a tuned peak of 3.91 V against the
+   macro's 3.78 V.
+
+Sample taken after the code moved
+   With the tank's peak a pure function of the code, the detector's
+   sample, taken when the sample switch opens on the clock edge, read the
+   code that the same edge applied, in some runs, because both changed in
+   one Icarus time step. The tank now moves towards its steady peak with
+   the envelope's time constant 2Q/w (about 0.13 us), stepped every 50 ns
+   only while it moves, as the real tank does.
+
+Icarus traps
+   `solve` is a SystemVerilog keyword (constraints), so a function of
+   that name fails with a bare syntax error. A `case` on a string in a
+   package function gave width-mismatch errors in vvp, so the parameter
+   reader uses `if` chains. always_comb does not see package variables
+   that change, so the model reads its parameters in processes that run
+   after time 0. A register reset only on `negedge por_n` needs POR_N to
+   start unknown in a bench, or it is never reset.
+
+Offset bound of the fine sweep
+   A part that meets both offset rows has at most 15 mV at the detector
+   input and 60 mV referred to the tank. At the hold capacitors that is
+   the smaller of 15 mV times the held value's gain over the divider's
+   and 60 mV times the held value's gain per volt of tank peak, 7.3 mV at
+   tt (held gain 0.122, divider 0.138). At that bound the model ends 3
+   LSB from its best code at some offsets, where the swing is flatter
+   than the plan's estimate; model_fine_sweep is a stretch row.
