@@ -30,7 +30,20 @@ BURST = "\n".join([
   + [f"state_{index}             =  1.0" for index in range(17)]
   + search_lines(40)
   + [f"{name}{index} = {5e-5 + 4e-6 * index + delay}" for index in range(6)
-     for name, delay in [("clk", 1e-9), ("strobe", 2.5e-9), ("ready", 8e-9), ("close", 9e-9)]])
+     for name, delay in [("clk", 1e-9), ("strobe", 2.5e-9), ("ready", 8e-9), ("close", 9e-9)]]
+  + [f"{side}{index} = {level}" for index in range(6) for side, level in [("ca", 0.35), ("cb", 0.34)]])
+
+# Block decks of the model part: a straight bank of 380 fF a code, the bench's
+# loop, and a front end whose figures are the same at both peaks
+MODEL = {
+    "model_tank": "\n".join(["voc_re = 0.1247", "voc_im = 0.7462", "zth_re = 89.35", "zth_im = 526.72"]
+                            + [f"c_bank_{code} = {4e-12 + 0.38e-12 * code}" for code in range(64)]
+                            + [f"g_bank_{code} = 0" for code in range(64)]),
+    "model_front": "\n".join([f"front_{kind}_{state}_{peak} = {value}" for state in ["load", "hold"]
+                              for peak in ["low", "high"] for kind, value in [("g", 30e-6), ("c", 2e-12)]]
+                             + ["divider_low = 0.14", "divider_high = 0.14", "held_low = 0.30", "held_high = 0.35"]),
+    "model_comparator": "cmp_offset = 0\nready_delay_ns = 7",
+}
 
 
 def run_bench(tmp_path, script, answers, args=(), vdd="1.8"):
@@ -58,7 +71,7 @@ def figures(output):
 
 def test_tune_bench_end_to_end(tmp_path):
     window = window_peaking_at(42, range(35, 46))
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10"})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10", **MODEL})
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
     assert out["final_code"] == 40
@@ -67,11 +80,23 @@ def test_tune_bench_end_to_end(tmp_path):
     assert out["code_error_lsb"] == 2
     assert abs(out["swing_error_pct"] - 100 * (1 - 3.80 / 3.85)) < 1e-3
     assert abs(out["supply_drift_mv"] - 2) < 1e-6
+    # The model's peak at 5 pF lies where w (C_bank + 2 pF + 5 pF) meets the loop
+    assert out["model_code_diff_lsb"] == abs(out["model_final_code"] - 40)
+    assert out["model_final_code"] == out["model_best_code"]
+    assert abs(out["model_swing_diff_pct"] - 100 * abs(out["model_tuned_swing_v"] - 3.80) / 3.80) < 1e-3
+
+
+def test_tune_bench_fails_without_a_model_parameter(tmp_path):
+    window = window_peaking_at(42, range(35, 46))
+    model = dict(MODEL, model_comparator="cmp_offset = 0")
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10", **model})
+    assert result.returncode == 1
+    assert "ready_delay_ns" in result.stderr
 
 
 def test_tune_bench_widens_the_window_to_the_peak(tmp_path):
     window = window_peaking_at(46, range(30, 55))
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10"})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10", **MODEL})
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
     assert out["best_code"] == 46
@@ -85,7 +110,7 @@ def test_tune_bench_widens_the_window_to_the_peak(tmp_path):
 def test_tune_bench_fails_on_a_dropped_code(tmp_path):
     window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("\n".join(search_lines(40)), "\n".join(search_lines(40, dropped=7)))
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10"})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10", **MODEL})
     assert result.returncode == 1
     assert "search cycle 7" in result.stderr
 
@@ -93,7 +118,7 @@ def test_tune_bench_fails_on_a_dropped_code(tmp_path):
 def test_tune_bench_prints_the_supply_drift(tmp_path):
     window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("tap_read = 0.998", "tap_read = 0.95")
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10"})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10", **MODEL})
     assert result.returncode == 0, result.stderr
     assert abs(figures(result.stdout)["supply_drift_mv"] - 50) < 1e-6
 
@@ -101,14 +126,14 @@ def test_tune_bench_prints_the_supply_drift(tmp_path):
 def test_tune_bench_fails_without_a_supply_reading(tmp_path):
     window = window_peaking_at(42, range(35, 46))
     burst = BURST.replace("tap_read = 0.998", "tap_read = 0.9.8")
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10"})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": burst, "tune_window": window, "phase": "measures=1e-10", **MODEL})
     assert result.returncode == 1
     assert "tap_read" in result.stderr
 
 
 def test_tune_bench_fails_on_a_missing_swing(tmp_path):
     window = window_peaking_at(42, [code for code in range(35, 46) if code != 40])
-    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10"})
+    result = run_bench(tmp_path, "tune_bench.py", {"tune_burst": BURST, "tune_window": window, "phase": "measures=1e-10", **MODEL})
     assert result.returncode == 1
     assert "swing_40" in result.stderr
 
