@@ -62,10 +62,12 @@ tune-cells: logic layout
 flow:
 	$(PYTHON) benches/flow_bench.py
 
-# Datasheet plots and the model's fine sweep at every corner, both read from
-# the tune runs of the last `make signoff`
+# Datasheet plots, results table and the model's fine sweep at every corner,
+# read from the last `make signoff`; RUN names that run in the table
+RUN ?= this tree
 datasheet-plots:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/gistank_tuner doc
+	$(PYTHON) scripts/results_table.py build/signoff/gistank_tuner "$(RUN)" doc/results.rst
 
 fine-sweep:
 	$(PYTHON) scripts/fine_sweep.py build/signoff/gistank_tuner

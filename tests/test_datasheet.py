@@ -61,3 +61,35 @@ def test_plot_readers(tmp_path):
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.model_curve("curve 0 3.1\n")
     assert len(datasheet_plots.sweep_rows(sweep_log([0, 2]))) == 242
+
+
+def test_results_table_from_a_run(tmp_path):
+    import results_table
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "code_error,ss coffset=10p,0.0,LSB,schematic\ncode_error,ss coffset=0,2.0,LSB,schematic\n"
+        "code_error,ss coffset=5p,1.0,LSB,schematic\ncode_error,tt coffset=0,1.0,LSB,schematic\n"
+        "decision_error,ff,-1.5,mV,schematic\ndecision_error,tt,0.5,mV,schematic\n")
+    table = "\n".join(["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+                      + [f"| {spec['about']} | x | 1 | | tt | 0 | 1 | met on the schematic |" for spec in results_table.specs()])
+    (spec / "table.md").write_text(table + "\n")
+    rows = {row[0]: row for row in results_table.rows(tmp_path)}
+    # offsets in order 0, 5 and 10 pF whatever the file's order; margin to the worst
+    assert rows["code_error"][2:7] == ["1", "2, 1, 0", "", "0", "schematic, extracted array"]
+    # a two-sided row: the margin is to the nearer limit
+    assert rows["decision_error"][1] == "-2 to 2 mV"
+    assert rows["decision_error"][2:6] == ["0.5", "", "-1.5", "0.5"]
+    assert rows["model_code"][6] == "model"
+    assert rows["code_error"][7] == "met"
+
+
+def test_results_table_needs_every_row_state(tmp_path):
+    import results_table
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (spec / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n")
+    with pytest.raises(results_table.TableError):
+        results_table.rows(tmp_path)
