@@ -753,7 +753,7 @@ Small-signal parameters read the tank 24 % high
    A cycle, at 4.0 and 3.6 V, rectifier feeding and held). At tt, 5 pF
    that gave 32 uS feeding and 26 uS held beyond the bank, about a tenth
    of the coil's own loss, and a tuned peak of 3.91 V against the
-   macro's 3.78 V.
+   macro's 3.78 V (CI run of 525b422).
 
 Sample taken after the code moved
    With the tank's peak a pure function of the code, the detector's
@@ -777,6 +777,8 @@ Offset bound of the fine sweep
    input and 60 mV referred to the tank. At the hold capacitors that is
    the smaller of 15 mV times the held value's gain over the divider's
    and 60 mV times the held value's gain per volt of tank peak, 7.3 mV at
-   tt (held gain 0.122, divider 0.138). At that bound the model ends 3
-   LSB from its best code at some offsets, where the swing is flatter
-   than the plan's estimate; model_fine_sweep is a stretch row.
+   tt (held gain 0.122, divider 0.138). At that bound the model ends up
+   to 3 LSB from its best code at tt and 4 at ff, and within 2 at every
+   offset at ss (CI run of 525b422, `make fine-sweep`): near its peak the
+   swing is flatter than the plan's estimate of 2.2 % two codes off, with
+   a loaded Q of 4.9 to 5.1. model_fine_sweep is a stretch row.

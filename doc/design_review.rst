@@ -67,7 +67,7 @@ each was made).
        final code.
      - logic_reset row; logic bench cases for PD mid-burst and CLK stopped;
        startup bench with a VDD ramp
-     - Fixed in the logic; the startup bench ramps VDD and the bursts start from the reset code 32. The reset test and logic bench are not built yet.
+     - Fixed in the logic; the startup bench ramps VDD and the bursts start from the reset code 32. The logic bench raises PD in each half of each search cycle (the last final code comes back at once), stops CLK in power-down and pulls POR_N low in the search, after DONE and asleep: 0 failures; the reset test from power-on with PD high and low: 0 unknown outputs (CI run of 525b422).
    * - DR6
      - A follower conducting into the reset switch adds about 5 uA to the
        burst average.
@@ -90,7 +90,7 @@ each was made).
      - Transistor logic only in power and sleep; each long deck timed on a
        short slice and its CPU time recorded.
      - CPU time per bench in the README; CI wall time
-     - Open: the clean-clone CI run of 0e679ad took 52 minutes of wall time and 378 CPU minutes on 8 cores, against the 30-minute aim, and a tune run costs about 22 CPU minutes against the 6 budgeted; with the extracted array the full run of 0db7d24 took 76 minutes and 506 CPU minutes, 24 to 55 minutes a tune run (README).
+     - Fixed with R4-1: the clean-clone CI run of 525b422 took 18.3 minutes of wall time and 89.0 CPU minutes on 8 cores, with a tune run, model part included, at 3.8 to 4.7 CPU minutes (README).
    * - R2-1
      - Bank drivers powered from VRECT lock a detuned tank: the gates lose
        drive, the bank opens and VRECT stays near zero, so no search can
@@ -118,7 +118,7 @@ each was made).
        rising edge, when the comparator has settled for 1 us.
      - search test in Icarus (peaks between codes, every final code exact);
        logic bench to check bit 0 exactly
-     - Fixed: in Icarus every one of 72 peaks between 8.0 and 57.7 lands on the nearest code, bit 0 included (search test). The logic bench is not built yet.
+     - Fixed: in Icarus every one of 72 peaks between 8.0 and 57.7 lands on the nearest code, bit 0 included (search test). The logic bench decides bit 0 40 ns after the twelfth edge over the fine sweep and checks it in every burst; the last RESULT moved from 0 to 1 in 31 bursts and from 1 to 0 in 29, 0 failures (CI run of 525b422).
    * - R3-1
      - At ff the sample switch closed onto P in reset 0.24 ns after the
        strobe and every decision was lost; at tt the 1.15 ns gap biased each
@@ -148,7 +148,7 @@ each was made).
      - high
      - Window of 7 codes widened only while its edge holds the peak.
      - CPU times in the README
-     - Fixed with R4-1: a tune run takes 4.0 to 8.1 CPU minutes (burst 3.3 to 4.9 minutes of wall time, window of three codes 0.6 to 4.3; CI run of 1d88f4a), against 22 to 65 in the CI run of the corners work.
+     - Fixed with R4-1: a tune run takes 3.8 to 4.7 CPU minutes with the model part (CI run of 525b422), against 22 to 65 in the CI run of the corners work.
    * - R3-5
      - d_cosim dropped output events in modified bursts.
      - medium
@@ -187,13 +187,13 @@ each was made).
      - Strobe on the twelfth edge, final write and DONE on the next falling
        edge, then the chain is gated.
      - done_cycles; logic bench (bit 0)
-     - Kept with the self-timed strobe: done_cycles is 12 (tune runs); the logic bench is not built yet.
+     - Kept with the self-timed strobe: done_cycles is 12 in every tune run, and the logic bench checks DONE on the falling edge after the twelfth search edge and bit 0 in each of its bursts, 0 failures (CI run of 525b422).
    * - R3-11
      - The CPU budget does not close with trapezoidal integration.
      - high
      - Model inside the tune bench; pre-release time and burst cost cut.
      - CI wall time; CPU per bench in the README
-     - Open: with the extracted array the full run took 76 minutes of wall time and 506 CPU minutes, and the clean-clone CI run of 26c570c 92 minutes and 573 CPU minutes (README); the model is not built yet, so its cost inside the tune bench is not known.
+     - Fixed: the model runs inside the tune bench after its burst, with block decks of its own (about 15 CPU seconds a run), and the clean-clone CI run of 525b422 took 18.3 minutes and 89.0 CPU minutes with the model, the logic bench and the flow (README).
    * - R3-12
      - After DONE VCP held VSUP above VRECT and TAP lagged by tens of
        microseconds, so the swing was read mid-drift.
@@ -231,15 +231,19 @@ each was made).
        narrower bisections; fewer extracted devices.
      - CPU table of a named CI run in the README; equivalence runs at tt,
        ss and ff (design notes)
-     - Fixed: `.ci/run` on a clean clone of 1d88f4a took 15.8 minutes of
-       wall time and 92.7 CPU minutes on 8 cores; the nine tune runs took
-       4.0 to 8.1 CPU minutes each, 50.1 in all (README's CPU table). The
-       equivalence runs at tt, ss and ff with 5 pF applied the same twelve
-       codes with both phase gatings and gave the same final and tuned
-       swing within 0.1 % at tt and ss; at ff only the bit-0 decision
-       differed, traced to the bank driver's bistable power-up (design
-       notes). The side-by-side ratio against fab2bc4's tune bench at tt,
-       5 pF is 52 % against the aim of 40 % (10.8 and 5.6 CPU minutes).
+     - Fixed: `.ci/run` on a clean clone of 525b422, with the model, the
+       logic bench and the flow, took 18.3 minutes of wall time and 89.0
+       CPU minutes on 8 cores; the nine tune runs took 3.8 to 4.7 CPU
+       minutes each, 37.5 in all (README's CPU table). The equivalence runs
+       at tt, ss and ff with 5 pF applied the same twelve codes with both
+       phase gatings and gave the same final and tuned swing within 0.1 %
+       at tt and ss; at ff only the bit-0 decision differed, traced to the
+       bank driver's bistable power-up (design notes). The burst and window
+       then moved to a Newton voltage tolerance of 10 uV and ngspice's KLU
+       solver, with every final code unchanged over nine corners and
+       offsets (design notes), and fab2bc4's tune bench and the new one,
+       side by side at tt, 5 pF, took 12.2 and 4.05 CPU minutes: 33 %
+       against the aim of 40 %.
    * - R4-2
      - The power bench's logic run reached DONE 30 us after PD release
        against 50 us for the RTL burst beside it.
@@ -316,10 +320,11 @@ each was made).
        it.
      - the README's CPU table from a named CI run
      - Fixed: every line of the plan's table is within its budget a run in
-       the CI run of 1d88f4a (tune 4.0 to 8.1 against 9, power 10.0 against
-       20, sleep 1.9 against 6, startup 1.7 to 2.9 against 4, offset 0.2 to
-       0.9 against 1.2, decision 1.0 against 3), and CI took 92.7 CPU
-       minutes against 180 before the model.
+       the CI run of 525b422 (tune with its model part 3.8 to 4.7 against
+       11, power 11.7 against 20, sleep 2.2 against 6, startup 1.9 to 3.0
+       against 4, offset 0.2 to 1.0 against 1.2, decision 1.0 to 1.1
+       against 3, logic 0.05 against 1, flow 2.2 against 10, faults 1.6
+       against 12), and CI took 89.0 CPU minutes against 220.
    * - R4-9
      - With carrier-counted acquisition the tank's rise after RECT_HOLD
        still starts when CLK falls, so B reads about 1.3 mV high at P in

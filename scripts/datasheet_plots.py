@@ -15,6 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 OFFSETS = ["0", "5p", "10p"]
+LABELS = {"0": "0 pF", "5p": "5 pF", "10p": "10 pF"}
 SIZE = (6.0, 3.6)
 
 
@@ -71,10 +72,10 @@ def plot_swing(run, corner, out):
         folder = tune_folder(run, corner, offset)
         text = (folder / "command.log").read_text()
         curve = model_curve((folder / "model.log").read_text())
-        axis.plot(list(curve), list(curve.values()), color=colour, linewidth=1, label=f"model, {offset or '0'}F")
+        axis.plot(list(curve), list(curve.values()), color=colour, linewidth=1, label=f"model, {LABELS[offset]}")
         swings = window_swings(text)
         axis.plot(list(swings), list(swings.values()), "o", color=colour, markersize=4,
-                  label=f"transistors, {offset}F")
+                  label=f"transistors, {LABELS[offset]}")
         axis.plot([figure(text, "final_code")], [figure(text, "tuned_swing_v")], "x", color=colour, markersize=7)
     axis.set_xlabel("code")
     axis.set_ylabel("tank peak (V)")
@@ -98,7 +99,7 @@ def plot_burst(run, corner, offset, out):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True)
     top.step(range(1, 13), codes, where="mid")
     top.set_ylabel("code")
-    top.set_title(f"One burst at {corner}, {offset}F: code and held values by search cycle")
+    top.set_title(f"One burst at {corner}, {LABELS[offset]}: code and held values by search cycle")
     cycles = [2 * int(index) + 2 for index, _, _ in held]
     bottom.plot(cycles, [float(a) for _, a, _ in held], "o-", label="C_A (trial code)")
     bottom.plot(cycles, [float(b) for _, _, b in held], "s-", label="C_B (trial code - 1)")

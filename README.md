@@ -30,23 +30,21 @@ The bank's capacitor array is drawn (`layout/cap_array.tcl`, picture in
 `doc/cap_array.png`) and every bench of the macro simulates its extraction
 (capacitance only) beside the schematics of the other blocks, the bank's
 driver among them. The figures below come from `.ci/run` on a clean clone
-of commit 1d88f4a (HOME empty, plain PATH, nothing else running): 65 unit
+of commit 525b422 (HOME empty, plain PATH, nothing else running): 135 unit
 tests passed, signoff/cap_array.toml ended in SIGNOFF PASS and
-signoff/gistank_tuner.toml in SIGNOFF OPEN, after 15.8 minutes of wall time
-and 92.7 CPU minutes on 8 cores. A second clean-clone run, of f29dfd7
-(the benches' environment read in one place, and these documents), gave
-the same figure in every row in 16.7 minutes and 99.3 CPU minutes, the
-tune runs taking 4.4 to 8.9 of them. Values with three entries are at 0, 5 and
+signoff/gistank_tuner.toml in SIGNOFF OPEN, after 18.3 minutes of wall time
+and 89.0 CPU minutes on 8 cores. Values with three entries are at 0, 5 and
 10 pF of tank offset. Margins are to the limit at the worst corner and
-offset; a negative margin is a miss.
+offset; a negative margin is a miss. The datasheet (`doc/datasheet.rst`)
+gives the same run's table with the source of each row.
 
 | Row | Limit | tt | ss | ff | Margin | State |
 |---|---|---|---|---|---|---|
 | function_tt | at most 2 LSB | 1, 0, 0 | | | 1 LSB | met |
-| code_error | at most 2 LSB | 1, 0, 0 | 0, 0, 0 | 1, 0, 0 | 1 LSB | met |
+| code_error | at most 2 LSB | 1, 0, 0 | 0, 0, 0 | 0, 0, 0 | 1 LSB | met |
 | done_cycles | at most 12 | 12, 12, 12 | 12, 12, 12 | 12, 12, 12 | 0 | met |
-| swing_error | at most 3 % | 2.13, 3.86, 2.35 | 2.22, 3.33, 4.19 | 1.39, 2.72, 3.91 | -1.19 % | open |
-| best_code_range | 8 to 58 | 41, 28, 16 | 35, 24, 13 | 48, 33, 19 | 5 codes | met |
+| swing_error | at most 3 % | 2.16, 4.07, 2.67 | 2.23, 3.40, 4.32 | 1.37, 2.86, 3.80 | -1.32 % | open |
+| best_code_range | 8 to 58 | 41, 28, 16 | 35, 24, 13 | 47, 33, 19 | 5 codes | met |
 | active_current | at most 10 uA | 3.44 | | | 6.56 uA | met |
 | powerdown_current | at most 1 uA | | | 0.402 | 0.598 uA | met |
 | powerdown_current_stretch | at most 0.2 uA | | | 0.402 | -0.202 uA | stretch, missed |
@@ -56,14 +54,16 @@ offset; a negative margin is a miss.
 | offset_tank | 3 sigma within 60 mV | -52.6, +47.0 (30 samples) | | | 7.4 mV | met |
 | bank_dnl | at most 0.5 LSB | 0.173 | 0.168 | 0.176 | 0.324 LSB | met (extracted array, driver schematic) |
 | bank_monotonic | 1 | 1 | 1 | 1 | | met |
-| model_code, model_swing, model_fine_sweep | | | | | | not built |
-| logic_bench | 0 failures | 0 | | | 0 | met (`signoff sim`, not yet in a CI run) |
-| logic_reset | 0 unknown outputs | 0 | | | 0 | met (`signoff sim`, not yet in a CI run) |
-| flow_setup | at least 0 ns | 2.921 (worst of slow and fast) | | | 2.921 ns | met (`signoff sim`, not yet in CI) |
-| flow_hold | at least 0 ns | 0.059 (worst of slow and fast) | | | 0.059 ns | met (`signoff sim`, not yet in CI) |
-| flow_violations | at most 0 | 0 | | | 0 | met (`signoff sim`, not yet in CI) |
+| model_code | at most 1 LSB | 1, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | met (model against transistors) |
+| model_swing | at most 5 % | 2.34, 3.41, 2.44 | 2.46, 3.25, 3.90 | 1.32, 0.06, 1.34 | 1.10 % | met (model against transistors) |
+| model_fine_sweep | at most 2 LSB | 3 | 2 | 4 | -2 LSB | stretch, missed (model) |
+| logic_bench | 0 failures | 0 | | | 0 | met (RTL around the model) |
+| logic_reset | 0 unknown outputs | 0 | | | 0 | met (Icarus) |
+| flow_setup | at least 0 ns | 2.921 (worst of slow and fast) | | | 2.921 ns | met (routed logic) |
+| flow_hold | at least 0 ns | 0.059 (worst of slow and fast) | | | 0.059 ns | met (routed logic) |
+| flow_violations | at most 0 | 0 | | | 0 | met (routed logic) |
 | rect_hold_leak (ours) | at most 1 uA | 0.0036 | 0.0031 | 0.0066 | 0.993 uA | met |
-| supply_settled (ours) | at most 10 mV | 10.85, 4.29, 21.94 | 1.81, 1.57, 3.88 | 0.55, 0.61, 0.78 | -11.94 mV | open |
+| supply_settled (ours) | at most 10 mV | 10.32, 3.78, 22.40 | 1.76, 1.51, 3.79 | 1.08, 0.59, 0.54 | -12.40 mV | open |
 | decision_error (ours) | within 2 mV | -0.76 | -1.45 | +0.41 | 0.55 mV | met |
 
 The array's own configuration, `signoff run signoff/cap_array.toml`, ends in
@@ -77,25 +77,36 @@ bank's driver gives at each corner:
 | array_dnl | at most 0.5 LSB | 0.173 | 0.169 | 0.177 | 0.323 LSB |
 | array_dnl_mismatch | at most 0.5 LSB, every sample | 0.172 to 0.175 (10 samples) | | | 0.325 LSB |
 
-Two planted faults are caught, each a patch in `tests/cases/` that signoff
+Four planted faults are caught, each a patch in `tests/cases/` that signoff
 applies to a copy: `fault_circuit.patch` gates bit 3's output inverter from
 the wrong side of its level shifter (bank_monotonic reads 0 at tt, ss and
-ff), and `fault_layout.patch` draws one bit-3 unit of each half 14 um square
-(array_dnl 0.683 to 0.696 LSB). A third, `fault_logic.patch`, makes the
-search read RESULT with the wrong polarity; on signoff's patched copy the
-logic bench reads 8107 failures (not yet in a CI run).
+ff), `fault_circuit_model.patch` puts the PMOS of bit 5's driver output on
+VDD instead of VSUP (bank_dnl 60.8 to 63.9 LSB; the same bank gives the
+model its capacitance table, whose codes from 32 up fall by 11.3 pF at tt),
+`fault_logic.patch` makes the search read RESULT with the wrong polarity
+(the logic bench counts 8107 failures), and `fault_layout.patch` draws one
+bit-3 unit of each half 14 um square (array_dnl 0.683 to 0.696 LSB).
 
 The search lands within 1 LSB of the swept best code at every corner and
-offset, and the rows met are those met in the CI run of the corners work.
-Against that run, every best code is the same but tt at 5 pF (28 against
-29, whose swings differ by 0.12 to 0.32 % in every run we made), and the
-final codes differ at ff with 5 and 10 pF (33 and 19 against 32 and 18, now
-on their best codes). The equivalence runs of the two phase gatings trace
-both ff differences to the bank driver's power-up, which is bistable at
-ff: with the same twelve codes applied, the two versions differ only in the
-bit-0 decision, between codes whose steady swings differ by 0.4 % (design
-notes; bank_powerup_state in the open items). At tt with 5 pF both phase
-gatings give 28, so that move comes from the bench's other changes.
+offset, and the rows met are those met in the CI run of 1d88f4a, with the
+same final code at every corner and offset. The best code at ff with no
+offset moved from 48 to 47: the window reads the two codes 0.12 % apart,
+and the solver change that made the tune bench faster flips them (design
+notes, "Cost of a tune run against the last landed bench"); the code error
+there fell from 1 to 0.
+
+The real-number model (`model/`) runs inside every tune run: after the
+burst the bench simulates the blocks at the run's corner (the reader loop
+and coil as seen from the coil, the bank at every code, the rest of the
+front end driven by a 4.0 V and a 3.6 V sine, the comparator alone), runs
+the model with the same search RTL in Icarus, and compares its final code
+and tuned swing with the burst's. It lands on the transistors' final code
+at eight of the nine points and one code above at tt with no offset, and
+its tuned swing lies within 3.90 % of theirs (0.06 % at ff, 5 pF). Over the fine sweep of
+0 to 12 pF with the comparator's offset at the bound that the offset rows
+allow (about 7.3 mV at the hold capacitors), it ends within 2 LSB of its
+own best code at every offset at ss, but up to 3 LSB off at tt and 4 at
+ff; that row is a stretch row (`make fine-sweep` lists every miss).
 
 Three rows are open. The tuned swing and the bank's supplies follow TAP,
 the switch-node bias, which is still moving 30 us after DONE: with TAP near
@@ -112,34 +123,37 @@ did not close them; the design notes give the figures.
 
 ## Cost of CI
 
-The plan budgets CI at about 180 CPU minutes before the model, so that a
-2-core machine still finishes inside CI's 120 minutes. The table gives each
-bench's cost in the CI run of 1d88f4a, eight runs at a time with one thread
-each: for the command benches their own count of their simulators' CPU time
-(`cpu_s`), for the plain decks the wall time of each run, which on a full
-machine is close to its CPU time.
+The plan budgets CI at about 220 CPU minutes with the model, the logic
+bench and the flow, so that a 2-core machine still finishes inside CI's
+120 minutes. The table gives each bench's cost in the CI run of 525b422,
+eight runs at a time with one thread each: for the command benches their
+own count of their simulators' CPU time (`cpu_s`), for the plain decks the
+wall time of each run, which on a full machine is close to its CPU time.
 
-| Bench | Runs | Before (CI run of the corners work) | Now, a run | Budget a run | Now, total |
-|---|---|---|---|---|---|
-| tune (burst and window) | 9 | 22 to 65 min | 4.0 to 8.1 min (burst 3.3 to 4.9 wall, window 0.6 to 4.3) | 9 | 50.1 min |
-| power | 1 | 21 and 18 min, side by side | 10.0 min, one run after the other | 20 | 10.0 min |
-| sleep | 1 | 18 and 4 min | 1.9 min | 6 | 1.9 min |
-| startup | 3 | 12 to 18 min | 1.7 to 2.9 min | 4 | 7.1 min |
-| offset | 30 | 2 to 3 min | 0.2 to 0.9 min | 1.2 | 15.1 min |
-| decision | 3 | 6 to 9.5 min | 1.0 min | 3 | 2.9 min |
-| bank, rectifier | 3 + 3 | under 1 min | 0.7, 0.1 min | | 2.2 min |
-| cap_array.toml (DRC, LVS, extraction, rows, fault) | 1 | 2 min | 70 s (its report's step times) | 5 | 1.2 min |
-| flow (not yet in a CI run) | 1 | | 2.2 min (`/usr/bin/time`, user and sys) | 5 | 2.2 min |
-| Whole `.ci/run` | | 86 min wall, 559 CPU min | 15.8 min wall, 92.7 CPU min | 180 CPU min | |
+| Bench | Runs | CI run of the corners work | CI run of 1d88f4a | CI run of 525b422, a run | Budget a run | 525b422, total |
+|---|---|---|---|---|---|---|
+| tune (burst, window and model part) | 9 | 22 to 65 min | 4.0 to 8.1 min | 3.8 to 4.7 min | 9 + 2 | 37.5 min |
+| power | 1 | 21 and 18 min, side by side | 10.0 min | 11.7 min | 20 | 11.7 min |
+| sleep | 1 | 18 and 4 min | 1.9 min | 2.2 min | 6 | 2.2 min |
+| startup | 3 | 12 to 18 min | 1.7 to 2.9 min | 1.9 to 3.0 min | 4 | 7.5 min |
+| offset | 30 | 2 to 3 min | 0.2 to 0.9 min | 0.2 to 1.0 min | 1.2 | 16.0 min |
+| decision | 3 | 6 to 9.5 min | 1.0 min | 1.0 to 1.1 min | 3 | 3.2 min |
+| bank, rectifier | 3 + 3 | under 1 min | 0.7, 0.1 min | 0.7, 0.1 min | | 2.3 min |
+| logic | 1 | | | 3 s | 1 | 0.1 min |
+| flow | 1 | | | 1.8 min of wall time (2.2 CPU min on up to 2 cores, one run by hand) | 10 | 2.2 min |
+| faults (three, each row at every corner) | | | | 95 s in all | 12 | 1.6 min |
+| cap_array.toml (DRC, LVS, extraction, rows, fault) | 1 | 2 min | 70 s | 67 s (its report's step times) | 5 | 1.1 min |
+| Whole `.ci/run` | | 86 min wall, 559 CPU min | 15.8 min wall, 92.7 CPU min | 18.3 min wall, 89.0 CPU min | 220 CPU min | |
 
-CI thus meets its aims of 30 minutes and 180 CPU minutes. The side-by-side
-measure misses: fab2bc4's tune bench and that of 683913e (the tune bench as
-it stands), at tt with 5 pF, started together on this machine, took 10.8 and 5.6 CPU minutes, 52 % against the
-aim of 40 %. The digital phase gating saved 20 to 30 % of a burst rather
-than the 66 to 78 % that a stand-in measurement had promised, because the
-eleven cells that drive the analog blocks stay transistors and the time
-points hardly change; the design notes give the figures. Each time-out is
-at least twice the slowest run of this CI run.
+CI thus meets its aims of 30 minutes and 220 CPU minutes; on two cores it
+would take about 45 minutes. The tune bench's model part adds about 15 CPU
+seconds a run (its three block decks and Icarus). The burst and window run
+at a Newton voltage tolerance of 10 uV and on ngspice's KLU solver, which
+together cut a burst's CPU by 30 % with every final code unchanged (design
+notes). Side by side on this machine, fab2bc4's tune bench and one with
+those settings (the decks of ed450bb), at tt with 5 pF and started
+together, took 12.2 and 4.05 CPU minutes: 33 %, against the aim of 40 %.
+Each time-out is at least twice the slowest run of this CI run.
 
 ## Running it
 
@@ -159,13 +173,17 @@ On a fresh machine of the chip kind, from the repository's root:
 
 `make setup burst` exits with make's Error 1 whenever any row that the tune
 bench feeds is missed or gives no figure, after printing every figure it
-has. Today it always does, because the model rows print nothing yet and
-swing_error misses; the figures printed above that line are the result.
+has. Today it always does, because swing_error, supply_settled and the
+startup rows miss; the figures printed above that line are the result.
 `make setup test` exits non-zero if a unit test fails or a configuration
 ends in SIGNOFF FAIL or ERROR; SIGNOFF OPEN exits 0.
 
 `.ci/run` prints the open items and runs `make setup test`. `make layout-png`
-redraws `doc/cap_array.png` from the array's GDS. `make tune-cells
+redraws `doc/cap_array.png` from the array's GDS. After `make signoff`,
+`make datasheet-plots RUN=<name>` redraws the datasheet's plots and
+results table (`doc/results.rst`) from that run, and `make fine-sweep`
+prints the model's fine sweep at every corner with each search that ends
+more than 2 LSB from the model's best code. `make tune-cells
 CORNER=tt` runs the tune bench at 5 pF with the phase cells as the kit's
 transistor cells instead of digital gates, for the equivalence runs.
 
@@ -176,28 +194,28 @@ transistor cells instead of digital gates, for the equivalence runs.
 | `circuits/` | one hand-written SPICE subcircuit for each block; the bank is two leaf cells, `cap_array.spice` (units, switches and their resistors) and `bank_driver.spice`, wired by `cap_bank.spice`; `tuner_front.spice` (the five blocks wired) and `gistank_tuner.spice` (front end and logic) |
 | `layout/` | `cap_array.tcl`, the Magic script that draws the bank's array from the kit's device generators (`make layout`) |
 | `flow/` | the OpenROAD flow's design configuration of the logic (`config.mk`), its constraints (`constraint.sdc`) and the Tcl that keeps the phase cells through synthesis and clock tree synthesis |
-| `model/` | the real-number model of bank, tank, detector and comparator around `tuner_logic`, for Icarus |
+| `model/` | the real-number model of bank, tank, detector and comparator around `tuner_logic`, for Icarus, and the tune bench's own bench of it (`tune_model_tb.sv`) |
 | `rtl/` | the search logic in SystemVerilog (`tuner_search.sv`), its phase gating in kit cells (`tuner_phase.sv`), the top (`tuner_logic.sv`) and the d_cosim wrapper |
-| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`), what the offset and decision decks share (`decision_common.spice`), and the logic as RTL in d_cosim with the phase cells as transistors (`tuner_logic_cosim.spice`) or as digital gates (`tuner_logic_gates.spice`); the Icarus benches of the logic (`logic_tb.sv`, `logic_reset_tb.sv`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `startup_bench.py`, `logic_bench.py`, `bench_run.py`) and the gate writer with its delay deck (`phase_gates.py`); the flow bench (`flow_bench.py`) and its timing run (`flow_sta.tcl`) |
-| `scripts/` | build tools: Yosys synthesis, the netlist writer for the kit's SPICE cells, the layout picture, set-up |
+| `benches/` | ngspice decks: the sign-off benches, block decks, the reader loop (`field.spice`), what the offset and decision decks share (`decision_common.spice`), and the logic as RTL in d_cosim with the phase cells as transistors (`tuner_logic_cosim.spice`) or as digital gates (`tuner_logic_gates.spice`); the Icarus benches of the logic (`logic_tb.sv`, `logic_reset_tb.sv`); the Python of the command benches (`tune_bench.py`, `power_bench.py`, `startup_bench.py`, `logic_bench.py`, `bench_run.py`) and the gate writer with its delay deck (`phase_gates.py`); the flow bench (`flow_bench.py`) and its timing run (`flow_sta.tcl`); the model part of the tune bench (`tune_model.py`) and its block decks (`model_tank.sp`, `model_front.sp`, `model_comparator.sp`) |
+| `scripts/` | build tools: Yosys synthesis, the netlist writer for the kit's SPICE cells, the layout picture, the datasheet's plots and results table, the fine-sweep table, set-up |
 | `signoff/` | the macro's configuration, the exact copy of the locked limits, the array's configuration (`cap_array.toml`, kind analog) and the open items |
 | `tests/` | unit tests of our own scripts and of the search logic; inputs and the planted faults' patches in `tests/cases/` |
-| `doc/` | design review, design notes, the array's layout (`cap_array.png`, made by `make layout-png`) |
+| `doc/` | datasheet (`datasheet.rst`, with `results.rst` and the plots made by `make datasheet-plots`), design review, design notes, the array's layout (`cap_array.png`, made by `make layout-png`) |
 
 ## Benches
 
-| Bench | Kind | What it runs | Figures | CPU a run (CI run of 1d88f4a) | Time-out |
+| Bench | Kind | What it runs | Figures | CPU a run (CI run of 525b422) | Time-out |
 |---|---|---|---|---|---|
-| tune | command (`benches/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim and the phase gating as digital gates, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 3 codes around the final code (widened two codes at a time while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods, each code held until its swing is steady and for 12 us at most | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv, and the strobe, READY and close times of each decision | 4.0 to 8.1 min | 40 min |
-| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic and digital phase gates for the front end's current, then the logic alone as the kit's transistor cells for the logic's; both stop at DONE and must reach it on the same CLK edge | active_current_ua | 10.0 min | 30 min |
-| sleep | command (`benches/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 1.9 min | 15 min |
-| startup | command (`benches/startup_bench.py`) | the startup deck with digital phase gates: PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 1.7 to 2.9 min | 20 min |
-| offset | deck | tank, rectifier, bias, detector and comparator; a search over the field step between the A and B samples, each run picked from the last runs' readings, ending on the grid of a nine-run bisection; one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain, search_runs | 0.2 to 0.9 min a sample | 10 min |
-| decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | 1.0 min | 15 min |
+| tune | command (`benches/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim and the phase gating as digital gates, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 3 codes around the final code (widened two codes at a time while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods, each code held until its swing is steady and for 12 us at most; burst and window at a Newton voltage tolerance of 10 uV on KLU; then the model part: block decks at the corner (reader loop and coil, bank at every code, front end under a 4.0 and a 3.6 V drive, comparator alone), and the model with the search RTL in Icarus, one burst at the bench's offset and the fine sweep of 0 to 12 pF at plus and minus the offset bound | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv, model_code_diff_lsb, model_swing_diff_pct, model_sweep_code_error_lsb, the model's parameters with their sources, and the strobe, READY and close times and held values of each decision | 3.8 to 4.7 min | 40 min |
+| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic and digital phase gates for the front end's current, then the logic alone as the kit's transistor cells for the logic's; both stop at DONE and must reach it on the same CLK edge | active_current_ua | 11.7 min | 30 min |
+| sleep | command (`benches/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 2.2 min | 15 min |
+| startup | command (`benches/startup_bench.py`) | the startup deck with digital phase gates: PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 1.9 to 3.0 min | 20 min |
+| offset | deck | tank, rectifier, bias, detector and comparator; a search over the field step between the A and B samples, each run picked from the last runs' readings, ending on the grid of a nine-run bisection; one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain, search_runs | 0.2 to 1.0 min a sample | 10 min |
+| decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | 1.0 to 1.1 min | 15 min |
 | bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | 0.7 min | 5 min |
 | rectifier | deck | the rectifier on the tank, RECT_HOLD toggling at 500 kHz | hold_leak_ua, vrect_v | 5 s | 5 min |
-| flow | command (`benches/flow_bench.py`), no corners | the stock OpenROAD flow on the logic, RTL to routed GDS and KLayout DRC, then the routed logic timed in openroad at the slow and the fast corner, one at a time | setup_slack_ns, hold_slack_ns, route_violations | 2.2 min (one run by hand) | 10 min |
-| logic | command (`benches/logic_bench.py`) | the RTL logic with the phase cells as the kit's functional models, in Icarus around the real-number model with nominal parameters that the script writes from the design's values (`benches/logic_tb.sv`): 283 self-checked bursts over the fine sweep of 0 to 12 pF, again with bit 0 decided 40 ns after the twelfth edge, PD in each half of each search cycle, CLK stopped in power-down, POR_N low in the search, after DONE and asleep, READY lost on each decision and a comparator that never decides; then the logic alone from power-on with PD high and low (`benches/logic_reset_tb.sv`) | failures, unknown_outputs | 3.1 to 3.8 s (its cpu_s in three `signoff sim` runs beside other simulations; not yet in a CI run) | 1 min |
+| flow | command (`benches/flow_bench.py`), no corners | the stock OpenROAD flow on the logic, RTL to routed GDS and KLayout DRC, then the routed logic timed in openroad at the slow and the fast corner, one at a time | setup_slack_ns, hold_slack_ns, route_violations | 1.8 min of wall time; 2.2 CPU min in one run by hand | 10 min |
+| logic | command (`benches/logic_bench.py`) | the RTL logic with the phase cells as the kit's functional models, in Icarus around the real-number model with nominal parameters that the script writes from the design's values (`benches/logic_tb.sv`): 283 self-checked bursts over the fine sweep of 0 to 12 pF, again with bit 0 decided 40 ns after the twelfth edge, PD in each half of each search cycle, CLK stopped in power-down, POR_N low in the search, after DONE and asleep, READY lost on each decision and a comparator that never decides; then the logic alone from power-on with PD high and low (`benches/logic_reset_tb.sv`) | failures, unknown_outputs | 3.0 s | 1 min |
 | array (cap_array.toml) | deck | the extracted array alone, gates at the driver's level for the corner, AC at 13.56 MHz for every code | dnl_lsb, monotonic, substrate_diff_ff | 9 s for three corners | 5 min |
 
 Block decks that no row reads yet: `bias.sp`, `comparator.sp` (decision
@@ -271,8 +289,8 @@ message and no figure.
 | hold_slack_ns | 0.376 | 0.059 | 0.059 | CMP_CLK against the registers' clock |
 | route_violations | | | 0 | 0 in routing, 0 antenna nets, 0 in KLayout's DRC |
 
-Five runs gave the same figures: `signoff sim signoff/gistank_tuner.toml
-flow` twice and the bench by hand three times. The worst hold is a
+Six runs gave the same figures: the CI run of 525b422, `signoff sim
+signoff/gistank_tuner.toml flow` twice and the bench by hand three times. The worst hold is a
 clock path through the phase cells, which the flow may not change, and
 the timer takes the strobe gate's earliest input, three delay cells before
 the strobe really rises, so it is pessimistic. ORFS's own final report,
