@@ -782,3 +782,24 @@ Offset bound of the fine sweep
    offset at ss (CI run of 525b422, `make fine-sweep`): near its peak the
    swing is flatter than the plan's estimate of 2.2 % two codes off, with
    a loaded Q of 4.9 to 5.1. model_fine_sweep is a stretch row.
+
+Fine sweep misses (stretch)
+   In the CI run of 525b422 the model's fine sweep missed 2 LSB in 44
+   searches at tt (39 of them with the offset at +7.3 mV, which clears
+   bits, ending 3 LSB low) and 236 at ff (118 on each side, 3 or 4 LSB
+   off), and in none at ss. A part with the offset rows' own measured 3
+   sigma (-52.6 and +47.0 mV at the tank, about 6.4 and 5.7 mV at the hold
+   capacitors) sits inside that bound, but not by enough to change the
+   picture at ff.
+
+Planted fault that moves the model
+   fault_circuit_model puts the PMOS of bit 5's driver output on VDD
+   instead of VSUP, so the largest switch sees 1.8 V on its gate against
+   about 1.2 V on its nodes and barely conducts. The bank deck reads a DNL
+   of 60.8 to 63.9 LSB and a non-monotonic bank (CI run of 525b422). The
+   model's tank deck, run by hand at tt on the faulted netlist, gave a
+   bank table that falls by 11.3 pF at code 32 and above (17.83 against
+   6.55 pF at code 32, 30.19 against 18.97 pF at code 63). With no offset
+   the unfaulted bank reached resonance at code 41 (21.45 pF), which the
+   faulted bank reaches at no code; the model run itself was not made on
+   the faulted netlist.
