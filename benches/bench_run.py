@@ -8,6 +8,9 @@ import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_VERILOG = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+# An Icarus bench takes seconds; only a hung simulation goes this far
+TIMEOUT_S = 60
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
@@ -68,3 +71,32 @@ def cpu_seconds():
     """CPU time of the simulators this bench has run, for the README's table."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def write_params(params, path):
+    """Parameters of the real-number model as "name = value" lines."""
+    path.write_text("".join(f"{name} = {value:.12g}\n" for name, value in params.items()))
+
+
+def simulate(folder, top, sources, plusargs=()):
+    """Compile and run one Icarus bench with the kit's functional cell models;
+    its output without vvp's own notes."""
+    binary = folder / f"{top}.vvp"
+    files = [str(ROOT / source) for source in sources]
+    files += [str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", top,
+                                  "-o", str(binary), *files], capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError(f"{top}: iverilog failed: {(compile_run.stderr or compile_run.stdout).strip()}")
+    try:
+        run = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True,
+                             text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{top}: no end after {TIMEOUT_S} s") from None
+    (folder / f"{top}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"{top}: vvp exit {run.returncode}: {(run.stdout + run.stderr).strip()[-300:]}")
+    if not re.search(r"\$finish called", run.stdout + run.stderr):
+        raise BenchError(f"{top}: the simulation did not finish")
+    return "\n".join(line for line in run.stdout.splitlines()
+                     if not re.search(r"\$finish called|^VCD info", line))

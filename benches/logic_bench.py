@@ -10,18 +10,13 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
-from bench_run import ROOT, BenchError, cpu_seconds
+from bench_run import ROOT, BenchError, cpu_seconds, simulate, write_params
 
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_VERILOG = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 RTL = ["rtl/tuner_search.sv", "rtl/tuner_phase.sv", "rtl/tuner_logic.sv"]
 MODEL = ["model/model_params.sv", "model/bank.sv", "model/tank.sv", "model/tank_probe.sv", "model/detector.sv",
          "model/comparator.sv", "model/tuner_model.sv"]
-# A run takes about 3 s; only a hung simulation goes this far
-TIMEOUT_S = 60
 
 # Nominal model: the reader loop and coil of benches/field.spice, a bank of
 # 380 fF a code whose best code at 5 pF of tank offset is 33, a front end of
@@ -81,10 +76,6 @@ def nominal_params(field=FIELD):
     return params
 
 
-def write_params(params, path):
-    path.write_text("".join(f"{name} = {value:.12g}\n" for name, value in params.items()))
-
-
 def read_count(text, name):
     """The count that a self-checking bench ends with, and the lines above it.
 
@@ -107,29 +98,6 @@ def read_count(text, name):
     if count != failed:
         raise BenchError(f"{name} = {count}, but {failed} FAIL lines")
     return count, lines[:-1]
-
-
-def simulate(folder, top, sources, plusargs=()):
-    """Compile and run one bench; its output without vvp's own notes."""
-    binary = folder / f"{top}.vvp"
-    files = [str(ROOT / source) for source in sources]
-    files += [str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", top,
-                                  "-o", str(binary), *files], capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError(f"{top}: iverilog failed: {(compile_run.stderr or compile_run.stdout).strip()}")
-    try:
-        run = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{top}: no end after {TIMEOUT_S} s") from None
-    (folder / f"{top}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"{top}: vvp exit {run.returncode}: {(run.stdout + run.stderr).strip()[-300:]}")
-    if not re.search(r"\$finish called", run.stdout + run.stderr):
-        raise BenchError(f"{top}: the simulation did not finish")
-    return "\n".join(line for line in run.stdout.splitlines()
-                     if not re.search(r"\$finish called|^VCD info", line))
 
 
 def main(argv):

@@ -300,11 +300,12 @@ def main():
 
         # The model at this corner, against this burst
         corner = os.environ.get("SIGNOFF_CORNER", "no corner")
+        offset = farads(coffset)
         params, divider = block_parameters(folder, header, netlist, final, states, SLOW_NODES)
         bound = offset_bound(params, divider)
-        for line in parameter_lines(params, final, farads(coffset), divider, bound, corner):
+        for line in parameter_lines(params, final, offset, divider, bound, corner):
             print(line)
-        model = run_model(folder, params, farads(coffset), bound)
+        model = run_model(folder, params, offset, bound)
         for name in ["model_final_code", "model_best_code", "model_tuned_swing_v"]:
             print(f"{name} = {model[name]:.6g}")
         model_rows = model_figures(model, final, tuned)

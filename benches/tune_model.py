@@ -1,18 +1,15 @@
 """Model part of the tune bench: block simulations at the bench's corner, then
 the real-number model with the search logic in Icarus."""
 import math
-import os
-import subprocess
 
-from bench_run import ROOT, BenchError, deck_text, require, run_ngspice
+from bench_run import ROOT, BenchError, deck_text, require, run_ngspice, simulate, write_params
 
 MODEL_TANK = ROOT / "benches" / "model_tank.sp"
 MODEL_FRONT = ROOT / "benches" / "model_front.sp"
 MODEL_COMPARATOR = ROOT / "benches" / "model_comparator.sp"
-MODEL_SOURCES = ["model_params.sv", "bank.sv", "tank.sv", "tank_probe.sv", "detector.sv", "comparator.sv", "tuner_model.sv",
-                 "tune_model_tb.sv"]
-RTL_SOURCES = ["tuner_search.sv", "tuner_phase.sv", "tuner_logic.sv"]
-KIT_VERILOG = "/sky130A/libs.ref/sky130_fd_sc_hd/verilog/"
+SOURCES = ["model/model_params.sv", "model/bank.sv", "model/tank.sv", "model/tank_probe.sv", "model/detector.sv",
+           "model/comparator.sv", "model/tuner_model.sv", "model/tune_model_tb.sv",
+           "rtl/tuner_search.sv", "rtl/tuner_phase.sv", "rtl/tuner_logic.sv"]
 CODES = 64
 OMEGA = 2 * math.pi * 13.56e6
 CARRIER = 1 / 13.56e6
@@ -115,12 +112,16 @@ def check_parameters(params, dividers):
         raise BenchError(f"READY {params['ready_delay_ns']} ns after the strobe")
 
 
+def held_gain(params):
+    """Held value per volt of tank peak."""
+    return (params["held_high"] - params["held_low"]) / (params["v_high"] - params["v_low"])
+
+
 def offset_bound(params, divider):
     """Largest comparator offset, at the hold capacitors, of a part that meets
     both offset rows: the held value moves held_gain per volt of tank peak and
     held_gain / divider per volt at the detector input."""
-    held_gain = (params["held_high"] - params["held_low"]) / (params["v_high"] - params["v_low"])
-    return min(OFFSET_DETECTOR * held_gain / divider, OFFSET_TANK * held_gain)
+    return min(OFFSET_DETECTOR * held_gain(params) / divider, OFFSET_TANK * held_gain(params))
 
 
 def loaded_q(params, code, coffset):
@@ -133,21 +134,10 @@ def loaded_q(params, code, coffset):
 def run_model(folder, params, coffset, bound):
     """The model's burst at the bench's offset and its fine sweep, in Icarus."""
     path = folder / "model_params.txt"
-    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in params.items()))
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk") + KIT_VERILOG
-    binary = folder / "tune_model.vvp"
-    sources = ([str(ROOT / "model" / name) for name in MODEL_SOURCES]
-               + [str(ROOT / "rtl" / name) for name in RTL_SOURCES] + [kit + "primitives.v", kit + "sky130_fd_sc_hd.v"])
-    compile_run = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(binary)] + sources,
-                                 capture_output=True, text=True)
-    (folder / "model_compile.log").write_text(compile_run.stdout + compile_run.stderr)
-    if compile_run.returncode != 0:
-        raise BenchError(f"the model does not compile: {(compile_run.stderr.splitlines() or ['?'])[0]}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={path}", f"+coffset={coffset:.6g}",
-                             f"+bound={bound:.6g}"], capture_output=True, text=True, cwd=folder)
-    output = result.stdout + result.stderr
-    (folder / "model.log").write_text(output)
-    if result.returncode != 0 or "model_sweep_code_error_lsb" not in output:
+    write_params(params, path)
+    output = simulate(folder, "tune_model_tb", SOURCES, [f"+params={path}", f"+coffset={coffset:.6g}",
+                                                         f"+bound={bound:.6g}"])
+    if "model_sweep_code_error_lsb" not in output:
         raise BenchError(f"the model's run failed: {(output.splitlines() or ['no output'])[-1]}")
     figures = {}
     for line in output.splitlines():
@@ -173,7 +163,6 @@ def parameter_lines(params, code, coffset, divider, bound, corner):
     lsb = (params["c_bank_63"] - params["c_bank_0"]) / 63
     voc = abs(complex(params["voc_re"], params["voc_im"]))
     zth = complex(params["zth_re"], params["zth_im"])
-    held_gain = (params["held_high"] - params["held_low"]) / (params["v_high"] - params["v_low"])
     source = f"({corner}"
     rows = [
         ("loop open-circuit peak", f"{voc:.4f} V", "bench loop and coil, AC"),
@@ -188,7 +177,7 @@ def parameter_lines(params, code, coffset, divider, bound, corner):
         (f"loaded Q at code {code} and the bench's offset", f"{loaded_q(params, code, coffset):.2f}",
          "from the rows above"),
         ("divider gain", f"{divider:.4f}", "schematic, large signal"),
-        ("held value per volt of tank peak", f"{held_gain:.4f}", "schematic, large signal"),
+        ("held value per volt of tank peak", f"{held_gain(params):.4f}", "schematic, large signal"),
         ("comparator decision offset", f"{1e3 * params['cmp_offset']:.3f} mV", "schematic"),
         ("comparator READY after the strobe", f"{params['ready_delay_ns']:.2f} ns", "schematic"),
         ("offset bound of the fine sweep", f"+-{1e3 * bound:.2f} mV at the hold capacitors", "offset rows' limits"),

@@ -71,7 +71,7 @@ def plot_swing(run, corner, out):
     for offset, colour in zip(OFFSETS, ["C0", "C1", "C2"]):
         folder = tune_folder(run, corner, offset)
         text = (folder / "command.log").read_text()
-        curve = model_curve((folder / "model.log").read_text())
+        curve = model_curve((folder / "tune_model_tb.log").read_text())
         axis.plot(list(curve), list(curve.values()), color=colour, linewidth=1, label=f"model, {LABELS[offset]}")
         swings = window_swings(text)
         axis.plot(list(swings), list(swings.values()), "o", color=colour, markersize=4,
@@ -130,7 +130,7 @@ def plot_bank(run, corners, out):
 
 
 def plot_sweep(run, corner, out):
-    rows = sweep_rows((tune_folder(run, corner, "5p") / "model.log").read_text())
+    rows = sweep_rows((tune_folder(run, corner, "5p") / "tune_model_tb.log").read_text())
     fig, axis = plt.subplots(figsize=SIZE)
     offsets = sorted({row[0] for row in rows})
     best = {row[0]: row[3] for row in rows}

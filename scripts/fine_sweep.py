@@ -16,7 +16,7 @@ ROW = re.compile(r"^sweep (\S+) pF offset (\S+) mV final (\d+) best (\d+)$", re.
 
 
 def sweep(run, corner):
-    path = pathlib.Path(run) / "spec" / "tune" / f"{corner}_coffset_5p" / "model.log"
+    path = pathlib.Path(run) / "spec" / "tune" / f"{corner}_coffset_5p" / "tune_model_tb.log"
     rows = [(float(offset), float(bound), int(final), int(best)) for offset, bound, final, best in ROW.findall(path.read_text())]
     if len(rows) != 242:
         raise ValueError(f"{path}: {len(rows)} searches, not 242")

@@ -22,7 +22,7 @@ def run_folder(tmp_path, logs):
     for corner, text in logs.items():
         folder = tmp_path / "spec" / "tune" / f"{corner}_coffset_5p"
         folder.mkdir(parents=True)
-        (folder / "model.log").write_text(text)
+        (folder / "tune_model_tb.log").write_text(text)
     return tmp_path
 
 
