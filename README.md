@@ -33,8 +33,10 @@ driver among them. The figures below come from `.ci/run` on a clean clone
 of commit 525b422 (HOME empty, plain PATH, nothing else running): 135 unit
 tests passed, signoff/cap_array.toml ended in SIGNOFF PASS and
 signoff/gistank_tuner.toml in SIGNOFF OPEN, after 18.3 minutes of wall time
-and 89.0 CPU minutes on 8 cores. Values with three entries are at 0, 5 and
-10 pF of tank offset. Margins are to the limit at the worst corner and
+and 89.0 CPU minutes on 8 cores. A second clean-clone run, of 36e19c8
+(one Icarus runner shared by the logic bench and the model part), gave
+the same value in every row in 18.1 minutes and 89.5 CPU minutes. Values
+with three entries are at 0, 5 and 10 pF of tank offset. Margins are to the limit at the worst corner and
 offset; a negative margin is a miss. The datasheet (`doc/datasheet.rst`)
 gives the same run's table with the source of each row.
 
