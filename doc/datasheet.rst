@@ -6,9 +6,10 @@ resonance and rectifies its swing for a battery-less microcontroller. After
 each release of PD it runs a successive-approximation search over a 6-bit
 differential capacitor bank: for each bit, MSB first, it samples the tank's
 swing at the trial code and at the trial code minus one and keeps the bit
-when the trial swing is not smaller. Twelve cycles of the 500 kHz clock
-after a 20 us warm-up it raises DONE, and it holds the code through
-power-down until the next release.
+when the trial swing is not smaller. The search itself takes twelve cycles
+of the 500 kHz clock, and DONE rises 49 to 51 us after PD is released (24.5
+to 25.5 clock cycles, by where in a cycle the release falls). The macro
+then holds the code through power-down until the next release.
 
 ::
 
@@ -60,7 +61,8 @@ Operation
 ---------
 
 While PD is high the bias, detector and comparator are off, DONE is low and
-the bank holds the last final code; the logic draws only leakage. PD acts at
+the bank holds the last final code; the logic draws leakage and, while CLK
+runs, the switching current of its clock pins. PD acts at
 once; its release is synchronised to CLK by two flip-flops. The logic then
 holds the last final code for a warm-up of ten cycles while the bias and the
 detector settle, and searches for twelve cycles:
@@ -91,7 +93,9 @@ the limit at the worst corner and offset; a negative margin is a miss.
 "From" names what the figure was simulated on: the blocks' schematics with
 the bank's drawn array extracted (capacitance only), the model, the RTL or
 the routed layout of the logic. signoff itself labels every figure of this
-configuration "schematic".
+configuration "schematic". The power-down current does not converge with
+the simulator's step (0.402 uA in that run at the sleep bench's 50 ns
+step, 0.477 uA at 1 ns), so its rows give the highest reading.
 
 .. include:: results.rst
 

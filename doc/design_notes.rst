@@ -587,6 +587,12 @@ Power-down current not converged (open)
    clock pins of about 26 flops for 0.3 ns, which no step we tried
    resolves. The window now covers two rising and two falling edges whole
    (13 to 17 us); the old one (16 to 20 us) ended on a falling edge.
+   The whole sleep bench, front end and logic, read 0.402 uA at the
+   logic run's 50 ns step (CI run of 525b422) and 0.477 uA at 1 ns, of
+   which the logic drew 0.451 uA (`signoff sim signoff/gistank_tuner.toml
+   sleep --corner ff` on a copy of 689ed9c with that step); at 0.5 ns it
+   did not finish within the bench's 15 minute time-out. The datasheet
+   and the README give the highest of these readings.
    powerdown_current (1 uA) is met at every setting, its 0.2 uA stretch
    at none.
 

@@ -30,6 +30,11 @@ SOURCES = {
     "flow": "routed layout",
 }
 
+# Figures that move with the simulator's step and do not converge: the table
+# gives the highest reading of our runs instead of the run's own (design
+# notes, "Power-down current not converged").
+UNCONVERGED = {"sleep.powerdown_current_ua": 0.477}
+
 
 class TableError(Exception):
     pass
@@ -105,7 +110,12 @@ def rows(run):
         bench = spec["figure"].split(".")[0]
         source = "model" if spec["name"].startswith("model_") else SOURCES.get(bench, "")
         got = values.get(spec["name"], [])
+        if got and spec["figure"] in UNCONVERGED:
+            bound = UNCONVERGED[spec["figure"]]
+            got = [(where, max(value, bound)) for where, value in got]
         cells = corner_cells(spec, got) if got else ["", "", ""]
+        if got and spec["figure"] in UNCONVERGED:
+            cells = [f"up to {cell} (does not converge with the step)" if cell else "" for cell in cells]
         worst = number(margin(spec, [value for _, value in got])) if got else ""
         table.append([spec["name"], limit_text(spec)] + cells + [worst, source, state])
     return table

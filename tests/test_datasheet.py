@@ -71,7 +71,8 @@ def test_results_table_from_a_run(tmp_path):
         "row,where,value,unit,netlist\n"
         "code_error,ss coffset=10p,0.0,LSB,schematic\ncode_error,ss coffset=0,2.0,LSB,schematic\n"
         "code_error,ss coffset=5p,1.0,LSB,schematic\ncode_error,tt coffset=0,1.0,LSB,schematic\n"
-        "decision_error,ff,-1.5,mV,schematic\ndecision_error,tt,0.5,mV,schematic\n")
+        "decision_error,ff,-1.5,mV,schematic\ndecision_error,tt,0.5,mV,schematic\n"
+        "powerdown_current,ff,0.402,uA,schematic\n")
     table = "\n".join(["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
                       + [f"| {spec['about']} | x | 1 | | tt | 0 | 1 | met on the schematic |" for spec in results_table.specs()])
     (spec / "table.md").write_text(table + "\n")
@@ -83,6 +84,10 @@ def test_results_table_from_a_run(tmp_path):
     assert rows["decision_error"][2:6] == ["0.5", "", "-1.5", "0.5"]
     assert rows["model_code"][6] == "model"
     assert rows["code_error"][7] == "met"
+    # a figure that does not converge with the step gives its highest reading
+    bound = results_table.UNCONVERGED["sleep.powerdown_current_ua"]
+    assert rows["powerdown_current"][4] == f"up to {bound:.4g} (does not converge with the step)"
+    assert rows["powerdown_current"][5] == f"{1 - bound:.4g}"
 
 
 def test_results_table_needs_every_row_state(tmp_path):

@@ -6,8 +6,11 @@ receive tank, and after each wake-up a successive-approximation search retunes
 the tank with a 6-bit differential capacitor bank, then holds the code while
 the macro sleeps. For each bit, MSB first, we sample the tank swing at the trial
 code and at the trial code minus one on two hold capacitors and keep the bit
-when the trial swing is not smaller. The search takes 12 clock cycles of the
-500 kHz bench clock after a 20 us warm-up.
+when the trial swing is not smaller. The search itself takes 12 cycles of
+the 500 kHz bench clock. DONE rises 49 to 51 us after PD is released (24.5
+to 25.5 clock cycles, by where in a cycle the release falls): two cycles of
+synchroniser, a warm-up of ten cycles, the twelve search cycles and half a
+cycle for the final write.
 
 ```
              reader loop (bench)
@@ -37,7 +40,10 @@ and 89.0 CPU minutes on 8 cores. A second clean-clone run, of 36e19c8
 (one Icarus runner shared by the logic bench and the model part), gave
 the same value in every row in 18.1 minutes and 89.5 CPU minutes. Values
 with three entries are at 0, 5 and 10 pF of tank offset. Margins are to the limit at the worst corner and
-offset; a negative margin is a miss. The datasheet (`doc/datasheet.rst`)
+offset; a negative margin is a miss. The power-down rows give the highest
+reading of our own runs: the sleep bench read 0.402 uA in that CI run at
+its 50 ns step and 0.477 uA at a 1 ns step, and its figure does not
+converge with the step (design notes). The datasheet (`doc/datasheet.rst`)
 gives the same run's table with the source of each row.
 
 | Row | Limit | tt | ss | ff | Margin | State |
@@ -48,8 +54,8 @@ gives the same run's table with the source of each row.
 | swing_error | at most 3 % | 2.16, 4.07, 2.67 | 2.23, 3.40, 4.32 | 1.37, 2.86, 3.80 | -1.32 % | open |
 | best_code_range | 8 to 58 | 41, 28, 16 | 35, 24, 13 | 47, 33, 19 | 5 codes | met |
 | active_current | at most 10 uA | 3.44 | | | 6.56 uA | met |
-| powerdown_current | at most 1 uA | | | 0.402 | 0.598 uA | met |
-| powerdown_current_stretch | at most 0.2 uA | | | 0.402 | -0.202 uA | stretch, missed |
+| powerdown_current | at most 1 uA | | | up to 0.477 (does not converge with the step) | 0.523 uA | met |
+| powerdown_current_stretch | at most 0.2 uA | | | up to 0.477 (does not converge with the step) | -0.277 uA | stretch, missed |
 | settle_slow | at most 20 us | | none (bias 9.7 us, held value still moving) | | | open |
 | bias_startup | at most 20 us | none (bias 7.3 us) | none (bias 9.7 us) | none (bias 10.5 us) | | open |
 | offset_detector | 3 sigma within 15 mV | -8.60, +7.69 (30 samples) | | | 6.4 mV | met |
