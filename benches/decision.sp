@@ -5,6 +5,7 @@ decision: decision error of detector and comparator with the macro's own switchi
 * mismatch, the flip point is the sequence's systematic error.
 
 .include $ROOT/benches/decision_common.spice
+.param carrier_deg=0
 
 * The phase cells' disturbance after the strobe settles decisions near the
 * flip, and at ff the latch's early difference leans the wrong way, so the

@@ -1,6 +1,7 @@
 * Included by offset.sp and decision.sp. The including deck defines the
 * subcircuit edges, which drives s_a, s_b, rst, rect_hold and cmp_clk, and
-* sets guess_latch and guess_gain.
+* sets guess_latch, guess_gain and carrier_deg, the carrier's phase at time
+* zero in degrees.
 
 .param amp=3.3
 .param step=0
@@ -20,7 +21,7 @@ xben en_s 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbias en vbn vbdiv por_n vdd 0 bias
 
 * reader loop with a stepped amplitude, as in the field stand-in
-bsrc src 0 V={(amp + step * (time > t_step)) * sin(2 * pi * 13.56meg * time)}
+bsrc src 0 V={(amp + step * (time > t_step)) * sin(2 * pi * 13.56meg * time + pi * carrier_deg / 180)}
 rsrc src p1 50
 cser p1 p2 23.92p
 lpri p2 0 5.76u

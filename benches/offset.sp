@@ -5,6 +5,10 @@ offset: detector and comparator offset, found by stepping the field between the 
 
 .include $ROOT/benches/decision_common.spice
 
+* carrier phase at time zero, in degrees; the edges stay where they are
+.param phase_deg=0
+.param carrier_deg={phase_deg}
+
 * first guess: latch difference 4 ns after the strobe, per volt of step (tt)
 .csparam guess_latch=1
 .csparam guess_gain=2.9
