@@ -8,7 +8,8 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The first Python on PATH that has pytest, looked up when the unit tests
 # run, so that a setup in the same make call counts
 PYTEST = $(shell for p in $(PYTHON) /usr/bin/python3; do $$p -m pytest --version >/dev/null 2>&1 && { echo $$p -m pytest; break; }; done)
-LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice
+LOGIC := build/logic/tuner_search.vvp build/logic/tuner_phase.spice build/logic/tuner_logic_cells.spice \
+         build/logic/tuner_phase_gates_tt.spice
 
 .PHONY: all setup logic layout layout-png burst tune-cells flow unit test signoff datasheet-plots fine-sweep clean
 
@@ -33,6 +34,11 @@ build/logic/tuner_phase.spice: build/logic/tuner_phase.json scripts/netlist_spic
 
 build/logic/tuner_logic_cells.spice: build/logic/tuner_logic.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< --top tuner_logic --cells $(CELL_SPICE) --out $@
+
+# The phase gating as digital gates with delays measured at tt, for the
+# offset deck; the command benches measure their own at each corner
+build/logic/tuner_phase_gates_tt.spice: build/logic/tuner_phase.json benches/phase_gates.py benches/bench_run.py
+	$(PYTHON) benches/phase_gates.py build/logic
 
 layout: build/layout/cap_array.gds
 

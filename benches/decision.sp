@@ -12,24 +12,22 @@ decision: decision error of detector and comparator with the macro's own switchi
 * first guess reads C_A minus C_B at the strobe instead.
 .csparam guess_latch=0
 .csparam guess_gain=-0.16
+.csparam t_max=1n
 
-* Warm-up A cycles, one A cycle, one B cycle, then the decision edge, all
-* through the macro's phase cells as transistors. The logic's outputs move
-* 2 ns after their clock edge, as they leave d_cosim in a burst, and DEC
-* rises on the falling edge before the decision edge.
+* The phase cells as the kit's transistor cells. The slicer's and the
+* comparator's edges take under 100 ps and fall inside one time step, and
+* the flops that they clock then took wrong states (design notes), so CAR
+* and READY reach the phase cells through bridges whose 0.2 ns ramps the
+* solver steps through; each keeps the load of the cell that it drives.
 .include $ROOT/build/logic/tuner_phase.spice
-.subckt edges s_a s_b rst rect_hold cmp_clk ready vdd
-vclk clk_s 0 PULSE(0 {vdd} 1n 0.2n 0.2n {1u-0.2n} 2u)
-vsa sa_s 0 PWL(0 {vdd} {twarm+2u+3n} {vdd} {twarm+2u+3.2n} 0)
-vsb sb_s 0 PWL(0 0 {twarm+2u+3n} 0 {twarm+2u+3.2n} {vdd} {twarm+4u+3n} {vdd} {twarm+4u+3.2n} 0)
-vdec dec_s 0 PWL(0 0 {twarm+3u+3n} 0 {twarm+3u+3.2n} {vdd})
-vhold hold_s 0 PWL(0 0 {twarm+3n} 0 {twarm+3.2n} {vdd})
-xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-xbsa sa_s 0 0 vdd vdd sa sky130_fd_sc_hd__buf_2
-xbsb sb_s 0 0 vdd vdd sb sky130_fd_sc_hd__buf_2
-xbdec dec_s 0 0 vdd vdd dec sky130_fd_sc_hd__buf_2
-xbhold hold_s 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
-xphase clk 0 0 0 0 0 0 vdd sa sb dec 0 hold 0 ready
+.subckt phase_cells clk car sa sb dec hold ready s_a s_b cmp_clk rst rect_hold vdd
+aedge_in [car ready] [d_car d_ready] edge_in
+aedge_out [d_car d_ready] [car_ramp ready_ramp] edge_out
+xcar_load car 0 0 vdd vdd car_load_open sky130_fd_sc_hd__clkbuf_2
+xready_load ready 0 0 0 0 vdd vdd ready_load_open sky130_fd_sc_hd__dfrtp_1
+xphase clk car_ramp 0 0 0 0 0 0 vdd sa sb dec 0 hold 0 ready_ramp
 + k5 k4 k3 k2 k1 k0 en_o s_a s_b cmp_clk rst rect_hold done_o vdd 0 tuner_phase
-.ends edges
+.ends phase_cells
+.model edge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model edge_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .end

@@ -1,14 +1,22 @@
 * Included by offset.sp and decision.sp. The including deck defines the
-* subcircuit edges, which drives s_a, s_b, rst, rect_hold and cmp_clk, and
-* sets guess_latch, guess_gain and carrier_deg, the carrier's phase at time
-* zero in degrees.
+* subcircuit phase_cells, the macro's phase gating in one of its forms, and
+* sets guess_latch, guess_gain, t_max, the maximum time step, and carrier_deg,
+* the carrier's phase at time zero in degrees.
 
 .param amp=3.3
 .param step=0
 .param span=0.15
-.param twarm=4u
-.param t_step={twarm+2u+10n}
+* The clock's period is 27.1875 carrier periods (499 kHz): B meets the
+* carrier 0.19 period after A, as at 500 kHz it meets it 0.12 period after,
+* and each decision 3/8 period after the one before, so eight decisions meet
+* it at every eighth of a period.
+.param tclk={27.1875 / 13.56meg}
+.param twarm={2 * tclk}
+* The search steps B of the second decision: the first, after a warm-up in
+* which the rectifier is never held, starts while VRECT still settles.
+.param t_step={twarm + 3 * tclk + 10n}
 .csparam twarm={twarm}
+.csparam tclk_c={tclk}
 .csparam amp_c={amp}
 .csparam vdd_c={vdd}
 .csparam span_c={span}
@@ -37,38 +45,69 @@ cload vrect 0 200p
 iload vrect 0 10u
 .ic v(vrect)=3
 
-* Mismatch draws follow netlist order: the deck's edges stay between the
-* rectifier and the detector so that each seed keeps its sample.
-xedges s_a s_b rst rect_hold cmp_clk ready vdd edges
-
-xdet la lb vbn vbdiv rst s_a s_b ca cb vdd 0 peak_detector
+xdet la lb vbn vbdiv rst s_a s_b ca cb car en vdd 0 peak_detector
 xcmp ca cb cmp_clk out ready vdd 0 comparator
 cout out 0 5f
+
+* Two warm-up A cycles, then A and B cycles in turn, each B cycle ending on a
+* decision edge, through the macro's phase gating. The logic's outputs move
+* 2 ns after their clock edge, as they leave d_cosim in a burst, and DEC
+* rises on the falling edge before each decision edge. Mismatch draws follow
+* netlist order, so the edges come after the detector and comparator, whose
+* draws are then the same in both decks.
+vclk clk_s 0 PULSE(0 {vdd} 1n 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vsa sa_s 0 PULSE({vdd} 0 {3*tclk+3n} 0.2n 0.2n {tclk-0.2n} {2*tclk})
+vsb sb_s 0 PULSE(0 {vdd} {3*tclk+3n} 0.2n 0.2n {tclk-0.2n} {2*tclk})
+vdec dec_s 0 PULSE(0 {vdd} {3.5*tclk+3n} 0.2n 0.2n {tclk-0.2n} {2*tclk})
+vhold hold_s 0 PWL(0 0 {twarm+3n} 0 {twarm+3.2n} {vdd})
+xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xbsa sa_s 0 0 vdd vdd sa sky130_fd_sc_hd__buf_2
+xbsb sb_s 0 0 vdd vdd sb sky130_fd_sc_hd__buf_2
+xbdec dec_s 0 0 vdd vdd dec sky130_fd_sc_hd__buf_2
+xbhold hold_s 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+xphase clk car sa sb dec hold ready s_a s_b cmp_clk rst rect_hold vdd phase_cells
 
 .control
 * ngspice takes a `$` after a blank in an included file for a comment, even
 * here, so no `$&` below follows a blank.
 set num_threads=1
-save la lb out xdet.mid cmp_clk
+* Without the forced trtol of 1 a run takes a third less CPU; the flip and
+* every held difference moved by at most one grid cell (design notes).
+set xtrtol=7
+save la lb out xdet.mid cmp_clk ca cb
 if guess_latch > 0.5
-  save xcmp.xp xcmp.xn
-else
-  save ca cb
+  save la lb out xdet.mid cmp_clk ca cb xcmp.xp xcmp.xn
 end
-let t_end = twarm + 4u
+let t_end = twarm + 4 * tclk_c
 let t_read = t_end + 100n
 let t_stop = t_end + 110n
-let t_swing = twarm + 1.5u
-let t_a = twarm + 2u
+let t_swing = twarm + 2.75 * tclk_c
+let t_a = twarm + 3 * tclk_c
 let t_mean = t_a - 5/13.56e6
 let v_mid = vdd_c / 2
 
-* Search on the grid of the 9-run bisection over +-span. Each run's readout
-* (chosen by the deck) moves about linearly with the step; its zero, from the
-* deck's gain after the first run and from two runs after that, picks the
-* next grid point, always strictly inside the bracket. A poor guess costs
-* runs only: the search ends, as the bisection did, on neighbouring grid
-* points that decided high and low, and a range end is run before it counts.
+* Variables start here, in the constant plot: one that a run creates would
+* live in that run's plot and vanish with it.
+let held = vector(8)
+let held_now = 0
+let mid_step = 0
+let step_far = 0
+let held_far = 0
+let yl = 0
+let yh = 0
+let jp = 0
+let yp = 0
+let z = 0
+let slope = 0
+let w_a = 512
+let w_b = 512
+let leap = 1
+let flip_step = 0
+let divider_gain = 0
+let offset_tank_mv = 0
+let offset_detector_mv = 0
+let held_gain = 0
+let held_phase_spread_mv = 0
 let res = 2 * span_c / 512
 * run limit, twice the bisection's
 let n_max = 18
@@ -79,30 +118,85 @@ let seen_high = 0
 let seen_low = 0
 let j = 256
 let n = 0
-* Loop variables start here, in the constant plot: one that a loop pass
-* creates would live in that pass's tran plot and vanish with it.
-let yl = 0
-let yh = 0
-let jp = 0
-let yp = 0
-let z = 0
-let slope = 0
-let w_a = 512
-let w_b = 512
-let leap = 1
 let searching = 1
+
+* The first run is the search's first, at no step, and goes on through eight
+* decisions: the k-th meets the carrier 3k/8 period after the search's. The
+* comparator sees only C_A and C_B, so the flip at each phase is the search's
+* flip moved by the change of the held difference over its gain per volt of
+* tank peak, which the search's own runs give.
+let t_long = twarm + 18 * tclk_c + 110n
+tran $&t_max ($&t_long) 0 $&t_max
+let dca = v(ca) - v(cb)
+let t_dec = 6 * tclk_c
+meas tran strobe_0 when v(cmp_clk)=$&v_mid rise=1 from=$&t_dec
+let t_held = strobe_0 - 0.2n
+meas tran held_0 find dca at=$&t_held
+let held[0] = held_0
+let t_dec = 8 * tclk_c
+meas tran strobe_1 when v(cmp_clk)=$&v_mid rise=1 from=$&t_dec
+let t_held = strobe_1 - 0.2n
+meas tran held_1 find dca at=$&t_held
+let held[1] = held_1
+let t_dec = 10 * tclk_c
+meas tran strobe_2 when v(cmp_clk)=$&v_mid rise=1 from=$&t_dec
+let t_held = strobe_2 - 0.2n
+meas tran held_2 find dca at=$&t_held
+let held[2] = held_2
+let t_dec = 12 * tclk_c
+meas tran strobe_3 when v(cmp_clk)=$&v_mid rise=1 from=$&t_dec
+let t_held = strobe_3 - 0.2n
+meas tran held_3 find dca at=$&t_held
+let held[3] = held_3
+let t_dec = 14 * tclk_c
+meas tran strobe_4 when v(cmp_clk)=$&v_mid rise=1 from=$&t_dec
+let t_held = strobe_4 - 0.2n
+meas tran held_4 find dca at=$&t_held
+let held[4] = held_4
+let t_dec = 16 * tclk_c
+meas tran strobe_5 when v(cmp_clk)=$&v_mid rise=1 from=$&t_dec
+let t_held = strobe_5 - 0.2n
+meas tran held_5 find dca at=$&t_held
+let held[5] = held_5
+let t_dec = 18 * tclk_c
+meas tran strobe_6 when v(cmp_clk)=$&v_mid rise=1 from=$&t_dec
+let t_held = strobe_6 - 0.2n
+meas tran held_6 find dca at=$&t_held
+let held[6] = held_6
+let t_dec = 20 * tclk_c
+meas tran strobe_7 when v(cmp_clk)=$&v_mid rise=1 from=$&t_dec
+let t_held = strobe_7 - 0.2n
+meas tran held_7 find dca at=$&t_held
+let held[7] = held_7
+
+* Search on the grid of the 9-run bisection over +-span. Each run's readout
+* (chosen by the deck) moves about linearly with the step; its zero, from the
+* deck's gain after the first run and from two runs after that, picks the
+* next grid point, always strictly inside the bracket. A poor guess costs
+* runs only: the search ends, as the bisection did, on neighbouring grid
+* points that decided high and low, and a range end is run before it counts.
 while searching > 0.5
   let mid_step = j * res - span_c
-  alterparam step=$&mid_step
-  reset
-  tran 1n ($&t_stop) 0 1n
+  if n > 0.5
+    alterparam step=$&mid_step
+    reset
+    tran $&t_max ($&t_stop) 0 $&t_max
+  end
   meas tran out_v find v(out) at=$&t_read
   meas tran t_strobe when v(cmp_clk)=$&v_mid rise=1 from=$&t_a
+  let dca = v(ca) - v(cb)
+  let t_h = t_strobe - 0.2n
+  meas tran held_run find dca at=$&t_h
+  let held_now = held_run
+  if abs(mid_step) > abs(step_far)
+    let step_far = mid_step
+    let held_far = held_now
+  end
   if guess_latch > 0.5
     let yv = v(xcmp.xp) - v(xcmp.xn)
     let t_y = t_strobe + 4n
   else
-    let yv = v(ca) - v(cb)
+    let yv = dca
     let t_y = t_strobe - 0.2n
   end
   meas tran readout find yv at=$&t_y
@@ -202,4 +296,25 @@ echo "search_runs = $&n"
 echo "divider_gain = $&divider_gain"
 echo "offset_tank_mv = $&offset_tank_mv"
 echo "offset_detector_mv = $&offset_detector_mv"
+
+* held difference per volt of tank peak, from the first run and the search
+* run farthest from it
+let held_gain = (held[0] - held_far) / (step_far * tank_crest / amp_c)
+echo "held_gain = $&held_gain"
+let held_phase_spread_mv = 1000 * (vecmax(held) - vecmin(held))
+echo "held_phase_spread_mv = $&held_phase_spread_mv"
+let offset_tank_edge3_mv = offset_tank_mv + 1000 * (held[1] - held[0]) / held_gain
+echo "offset_tank_edge3_mv = $&offset_tank_edge3_mv"
+let offset_tank_edge6_mv = offset_tank_mv + 1000 * (held[2] - held[0]) / held_gain
+echo "offset_tank_edge6_mv = $&offset_tank_edge6_mv"
+let offset_tank_edge1_mv = offset_tank_mv + 1000 * (held[3] - held[0]) / held_gain
+echo "offset_tank_edge1_mv = $&offset_tank_edge1_mv"
+let offset_tank_edge4_mv = offset_tank_mv + 1000 * (held[4] - held[0]) / held_gain
+echo "offset_tank_edge4_mv = $&offset_tank_edge4_mv"
+let offset_tank_edge7_mv = offset_tank_mv + 1000 * (held[5] - held[0]) / held_gain
+echo "offset_tank_edge7_mv = $&offset_tank_edge7_mv"
+let offset_tank_edge2_mv = offset_tank_mv + 1000 * (held[6] - held[0]) / held_gain
+echo "offset_tank_edge2_mv = $&offset_tank_edge2_mv"
+let offset_tank_edge5_mv = offset_tank_mv + 1000 * (held[7] - held[0]) / held_gain
+echo "offset_tank_edge5_mv = $&offset_tank_edge5_mv"
 .endc

@@ -31,7 +31,8 @@ NUM_CORES = 2
 # A worst slack this large means that no path was timed
 NO_PATH_NS = 1e6
 
-STA_LINE = re.compile(r"^(time_unit_s|setup_slack_ns|hold_slack_ns) = (\S+)\s*$")
+STA_LINE = re.compile(r"^(time_unit_s|setup_slack_ns|hold_slack_ns|unclocked_registers) = (\S+)\s*$")
+CLOCK_LINE = re.compile(r"^clock_slack_ns (\S+) (\S+) (\S+)\s*$")
 PHASE_LINE = re.compile(r"^phase_cell (\S+) (\S+)\s*$")
 NETLIST_PHASE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+\\?(u_phase\.\S+)\s*\(", re.MULTILINE)
 
@@ -54,8 +55,38 @@ def parse_variables(text, names):
     return found
 
 
+def clock_slack(word, what, corner):
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"{corner}: unreadable {what} = {word}") from None
+    if not math.isfinite(value) or abs(value) >= NO_PATH_NS:
+        raise BenchError(f"{corner}: {what} = {word}, so no path was timed")
+    return value
+
+
+def parse_clocks(text, corner):
+    """Each clock's worst setup and hold slack in ns, from the paths it launches or captures."""
+    clocks = {}
+    for line in text.splitlines():
+        match = CLOCK_LINE.match(line)
+        if not match:
+            if line.startswith("clock_slack_ns"):
+                raise BenchError(f"{corner}: unreadable line {line!r}")
+            continue
+        name, setup, hold = match.groups()
+        if name in clocks:
+            raise BenchError(f"{corner}: clock {name} printed twice")
+        # Hold may be none: READY's paths have no hold check
+        clocks[name] = (clock_slack(setup, f"{name} setup slack", corner),
+                        None if hold == "none" else clock_slack(hold, f"{name} hold slack", corner))
+    if not clocks:
+        raise BenchError(f"{corner}: no clock in the timing run")
+    return clocks
+
+
 def parse_sta(text, corner):
-    """Setup and hold slack in ns, and the phase cells, from one corner's run."""
+    """Setup and hold slack in ns, the phase cells and each clock's slacks, from one corner's run."""
     values = {}
     for line in text.splitlines():
         match = STA_LINE.match(line)
@@ -68,7 +99,8 @@ def parse_sta(text, corner):
             values[name] = float(word)
         except ValueError:
             raise BenchError(f"{corner}: unreadable {name} = {word}") from None
-    missing = [name for name in ("time_unit_s", "setup_slack_ns", "hold_slack_ns") if name not in values]
+    missing = [name for name in ("time_unit_s", "setup_slack_ns", "hold_slack_ns", "unclocked_registers")
+               if name not in values]
     if missing:
         raise BenchError(f"{corner}: no {', '.join(missing)} in the timing run")
     if not math.isclose(values["time_unit_s"], 1e-9, rel_tol=1e-6):
@@ -76,12 +108,22 @@ def parse_sta(text, corner):
     for name in ("setup_slack_ns", "hold_slack_ns"):
         if not math.isfinite(values[name]) or abs(values[name]) >= NO_PATH_NS:
             raise BenchError(f"{corner}: {name} = {values[name]}, so no path was timed")
+    unclocked = values["unclocked_registers"]
+    if not unclocked.is_integer() or unclocked < 0:
+        raise BenchError(f"{corner}: unreadable unclocked_registers = {unclocked}")
+    if unclocked:
+        raise BenchError(f"{corner}: {unclocked:.0f} registers have no clock, so their paths are not timed")
     cells = {}
     for line in text.splitlines():
         match = PHASE_LINE.match(line)
         if match:
             cells[match.group(1)] = match.group(2)
-    return values["setup_slack_ns"], values["hold_slack_ns"], cells
+    return values["setup_slack_ns"], values["hold_slack_ns"], cells, parse_clocks(text, corner)
+
+
+def clock_summary(clocks):
+    return ", ".join(f"{name} {setup:.3f} and {'none' if hold is None else f'{hold:.3f}'} ns"
+                     for name, (setup, hold) in clocks.items())
 
 
 def worst(slacks):
@@ -157,12 +199,12 @@ def run(folder):
 
     run_logged(make_command(work) + ["finish", "drc"], folder / "flow.log")
 
-    setups, holds, cells = {}, {}, {}
+    setups, holds, cells, clocks = {}, {}, {}, {}
     for corner, (lib, rc) in CORNERS.items():
         env = dict(os.environ, FLOW_LIB=flow[lib], FLOW_RULES=str(RULES).format(rc), FLOW_ODB=str(results / "6_final.odb"),
                    FLOW_SDC=str(SDC), FLOW_SPEF=str(folder / f"{corner}.spef"))
         text = run_logged(["openroad", "-no_init", "-exit", str(STA)], folder / f"sta_{corner}.log", env)
-        setups[corner], holds[corner], cells[corner] = parse_sta(text, corner)
+        setups[corner], holds[corner], cells[corner], clocks[corner] = parse_sta(text, corner)
     synthesised = netlist_phase_cells((results / "1_2_yosys.v").read_text())
     for corner in CORNERS:
         check_phase_cells(synthesised, cells[corner])
@@ -174,6 +216,9 @@ def run(folder):
     print(f"flow_bench: setup {setups} ns, worst at {setup_corner}; hold {holds} ns, worst at {hold_corner}; "
           f"{len(synthesised)} phase cells kept; {drt} routing, {antennas} antenna and {drc} KLayout DRC violations",
           file=sys.stderr)
+    for corner in CORNERS:
+        print(f"flow_bench: {corner}, setup and hold slack of each clock: {clock_summary(clocks[corner])}",
+              file=sys.stderr)
     return setup, hold, drt + antennas + drc
 
 

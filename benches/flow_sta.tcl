@@ -25,9 +25,39 @@ set_timing_derate -late 1.05
 report_checks -path_delay min_max -group_path_count 5 -format end
 report_checks -path_delay min_max -fields {slew cap} -digits 3
 
+# Worst slack of the paths that a clock launches or captures, or none
+proc clock_worst_slack {clock min_max} {
+  set worst ""
+  foreach side {-from -to} {
+    foreach end [find_timing_paths $side $clock -path_delay $min_max -group_path_count 1] {
+      set slack [sta::time_sta_ui [$end slack]]
+      if { $worst eq "" || $slack < $worst } {
+        set worst $slack
+      }
+    }
+  }
+  return [expr { $worst eq "" ? "none" : $worst }]
+}
+
 puts "time_unit_s = [sta::unit_scale time]"
 puts "setup_slack_ns = [worst_slack -max]"
 puts "hold_slack_ns = [worst_slack -min]"
+# A register that no clock reaches has no check in the worst slack
+set clocked {}
+foreach pin [all_registers -clock_pins -clock [all_clocks]] {
+  lappend clocked [get_full_name $pin]
+}
+set unclocked 0
+foreach pin [all_registers -clock_pins] {
+  if { [get_full_name $pin] ni $clocked } {
+    puts "unclocked [get_full_name $pin]"
+    incr unclocked
+  }
+}
+puts "unclocked_registers = $unclocked"
+foreach clock [all_clocks] {
+  puts "clock_slack_ns [get_name $clock] [clock_worst_slack $clock max] [clock_worst_slack $clock min]"
+}
 foreach cell [get_cells u_phase.*] {
   puts "phase_cell [get_full_name $cell] [get_property $cell ref_name]"
 }

@@ -7,6 +7,7 @@ module logic_reset_tb;
 
   localparam real PERIOD_NS = 2000.0;
   localparam real READY_NS = 7.0;
+  localparam real CARRIER_NS = 1e3 / 13.56;
   // Past DONE of the copy with PD low
   localparam int CYCLES = 40;
 
@@ -17,13 +18,14 @@ module logic_reset_tb;
   logic pd [2] = '{1'bx, 1'bx};
   logic result [2] = '{1'bx, 1'bx};
   logic ready [2] = '{1'bx, 1'bx};
+  logic car [2] = '{1'bx, 1'bx};
   wire [5:0] code [2];
   wire en [2], s_a [2], s_b [2], cmp_clk [2], rst [2], rect_hold [2], done [2];
   int unknown = 0, done_seen = 0;
 
   for (genvar i = 0; i < 2; i++) begin : g_copy
     tuner_logic u_logic (
-      .clk, .pd(pd[i]), .por_n, .result(result[i]), .ready(ready[i]),
+      .clk, .car(car[i]), .pd(pd[i]), .por_n, .result(result[i]), .ready(ready[i]),
       .code(code[i]), .en(en[i]), .s_a(s_a[i]), .s_b(s_b[i]), .cmp_clk(cmp_clk[i]), .rst(rst[i]),
       .rect_hold(rect_hold[i]), .done(done[i])
     );
@@ -57,6 +59,7 @@ module logic_reset_tb;
     pd = '{1'b1, 1'b0};
     result = '{1'b0, 1'b0};
     ready = '{1'b0, 1'b0};
+    car = '{1'b0, 1'b0};
     #(PERIOD_NS / 3) por_n = 1'b1;
     #1 check("1 ns after POR_N");
     #(PERIOD_NS / 4) check("a quarter cycle after POR_N");
@@ -77,5 +80,8 @@ module logic_reset_tb;
   always @(posedge done[1]) done_seen++;
 
   always #(PERIOD_NS / 2) if (clk !== 1'bx) clk = ~clk;
+
+  // The slicer's carrier runs for the copy with PD low; the other's is off
+  always #(CARRIER_NS / 2) if (car[1] !== 1'bx) car[1] = ~car[1];
 
 endmodule

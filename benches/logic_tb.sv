@@ -11,11 +11,15 @@ module logic_tb;
   // Rising edges from PD release to the search: two synchroniser edges, the
   // edge that leaves idle and ten warm-up cycles
   localparam int WARM_EDGES = 13;
+  // Warm-up cycles, each sampling on S_A
+  localparam int WARMUP = 10;
   localparam int SEARCH_EDGES = 12;
   localparam int DECISIONS = 6;
   localparam logic [5:0] POR_CODE = 6'b100000;
-  // The kit's functional models have no delay: an edge's effects land at
-  // its own time, and this is the margin allowed
+  // Carrier edges from the end of P's reset to the opening of the switch
+  localparam int ACQ_PERIODS = 11;
+  // The kit's functional models give each flop a delay of 1 ns and every
+  // gate none; this is the margin allowed
   localparam real SLACK_NS = 2.0;
   // A late bit-0 result, still well inside the high half
   localparam real LATE_READY_NS = 40.0;
@@ -66,15 +70,17 @@ module logic_tb;
     frozen = 1'b1;
   endtask
 
-  // Rise times of the burst, cleared at each release. Icarus passes no queue
-  // to a function, so all rises share one queue, tagged by signal.
-  localparam int CLK = 0, STROBE = 1, READY = 2, RST = 3, S_A = 4, HOLD = 5, DONE = 6;
-  realtime rise_at[$];
-  int      rise_of[$];
+  // Edge times of the burst, cleared at each release. Icarus passes no queue
+  // to a function, so all edges share one queue, tagged by signal and
+  // direction.
+  localparam int CLK = 0, STROBE = 1, READY = 2, RST = 3, S_A = 4, HOLD = 5, DONE = 6, CAR = 7;
+  localparam int STROBE_END = 8, RST_END = 9, S_A_OPEN = 10, S_B_OPEN = 11, HOLD_END = 12;
+  realtime seen_at[$];
+  int      seen_of[$];
 
   task automatic note(int what);
-    rise_at.push_back($realtime);
-    rise_of.push_back(what);
+    seen_at.push_back($realtime);
+    seen_of.push_back(what);
   endtask
 
   always @(posedge clk) note(CLK);
@@ -84,20 +90,37 @@ module logic_tb;
   always @(posedge u_model.s_a) note(S_A);
   always @(posedge u_model.rect_hold) note(HOLD);
   always @(posedge done) note(DONE);
+  always @(posedge u_model.car) note(CAR);
+  always @(negedge u_model.cmp_clk) note(STROBE_END);
+  always @(negedge u_model.rst) note(RST_END);
+  always @(negedge u_model.s_a) note(S_A_OPEN);
+  always @(negedge u_model.s_b) note(S_B_OPEN);
+  always @(negedge u_model.rect_hold) note(HOLD_END);
 
-  task automatic clear_rises();
-    rise_at.delete();
-    rise_of.delete();
+  task automatic clear_edges();
+    seen_at.delete();
+    seen_of.delete();
   endtask
 
+  // The queue is in time order, and every window but the burst's is recent,
+  // so each search runs back from the newest edge.
   function automatic int count_in(int what, realtime from, realtime to);
     int n = 0;
-    foreach (rise_at[i]) if (rise_of[i] == what && rise_at[i] >= from && rise_at[i] <= to) n++;
+    for (int i = seen_at.size() - 1; i >= 0 && seen_at[i] >= from; i--)
+      if (seen_of[i] == what && seen_at[i] <= to) n++;
     return n;
   endfunction
 
   function automatic realtime first_in(int what, realtime from, realtime to);
-    foreach (rise_at[i]) if (rise_of[i] == what && rise_at[i] >= from && rise_at[i] <= to) return rise_at[i];
+    realtime first = -1.0;
+    for (int i = seen_at.size() - 1; i >= 0 && seen_at[i] >= from; i--)
+      if (seen_of[i] == what && seen_at[i] <= to) first = seen_at[i];
+    return first;
+  endfunction
+
+  function automatic realtime last_in(int what, realtime from, realtime to);
+    for (int i = seen_at.size() - 1; i >= 0 && seen_at[i] >= from; i--)
+      if (seen_of[i] == what && seen_at[i] <= to) return seen_at[i];
     return -1.0;
   endfunction
 
@@ -109,6 +132,7 @@ module logic_tb;
   int  lost_ready = -1;             // decision whose READY never comes
   bit  dead_comparator = 1'b0;      // no READY and RESULT held, whole burst
   bit  release_by_por = 1'b0;       // the burst starts at POR_N rising, PD already low
+  bit  no_carrier = 1'b0;           // no carrier edge, whole burst
   int  flips[2] = '{0, 0};          // bursts whose last RESULT moved from 0 to 1, and from 1 to 0
   int  bursts = 0, worst_lsb = 0;
 
@@ -119,10 +143,11 @@ module logic_tb;
   endfunction
 
 
-  // Hand-over on decision edge index: the strobe on the edge, then the next
-  // sample switch and P's reset at READY, or at the falling edge without it
+  // Hand-over on decision edge index: the strobe on the edge, then the end
+  // of the strobe, the next sample switch and P's reset at READY, or at the
+  // falling edge without it
   task automatic check_decision(int index, realtime t_edge, realtime t_fall);
-    realtime t_ready, t_rst, t_s_a, t_close;
+    realtime t_ready, t_strobe_end, t_rst, t_s_a, t_close;
     bit no_ready;
     no_ready = dead_comparator || index == lost_ready;
     if (count_in(STROBE, t_edge, t_fall) != 1 || first_in(STROBE, t_edge, t_edge + SLACK_NS) < 0)
@@ -140,20 +165,94 @@ module logic_tb;
         t_close = t_ready;
       end
     end
+    t_strobe_end = first_in(STROBE_END, t_edge, t_fall + SLACK_NS);
+    if (t_strobe_end < 0)
+      fail($sformatf("decision %0d: the strobe did not end by the falling edge", index));
+    else if (t_strobe_end < t_close || t_strobe_end > t_close + SLACK_NS)
+      fail($sformatf("decision %0d: strobe ended %.1f ns after the edge, want %.1f", index, t_strobe_end - t_edge,
+                     t_close - t_edge));
     t_rst = first_in(RST, t_edge, t_fall + SLACK_NS);
     t_s_a = first_in(S_A, t_edge, t_fall + SLACK_NS);
     if (t_rst < 0)
       fail($sformatf("decision %0d: no P's reset by the falling edge", index));
     else if (t_rst < t_close || t_rst > t_close + SLACK_NS)
       fail($sformatf("decision %0d: P's reset %.1f ns after the edge, want %.1f", index, t_rst - t_edge, t_close - t_edge));
+    else if (count_in(RST_END, t_rst, t_fall) != 0)
+      fail($sformatf("decision %0d: P's reset ended before the falling edge", index));
     // No sample follows the last decision
     if (index == DECISIONS - 1) begin
       if (t_s_a >= 0) fail($sformatf("decision %0d: a sample switch closed after the last decision", index));
     end else if (t_s_a < 0) begin
       fail($sformatf("decision %0d: no sample switch closed by the falling edge", index));
-    end else if (t_s_a < t_close || t_s_a > t_close + SLACK_NS)
+    end else if (t_s_a < t_close || t_s_a > t_close + SLACK_NS) begin
       fail($sformatf("decision %0d: sample switch closed %.1f ns after the edge, want %.1f", index, t_s_a - t_edge,
                      t_close - t_edge));
+    end else if (count_in(S_A_OPEN, t_s_a, t_fall) != 0) begin
+      fail($sformatf("decision %0d: the sample switch opened again before the falling edge", index));
+    end
+  endtask
+
+  // Acquisition in the low half that ends now: P's reset ends on the first
+  // carrier edge after the falling edge, RECT_HOLD rises with it in the
+  // search, and the closed sample switch opens ACQ_PERIODS carrier edges
+  // later. Gives the number of carrier edges after the first up to the
+  // opening, or -1.
+  task automatic check_acquisition(input int cycle, input logic rst_after_fall, input realtime t_fall,
+                                   output int periods);
+    realtime t_now, t_car, t_rst, t_hold, t_open, t_last;
+    int open_tag;
+    logic closed;
+    string what;
+    t_now = $realtime;
+    periods = -1;
+    what = cycle < 0 ? $sformatf("warm-up cycle %0d", cycle + WARMUP) : $sformatf("search cycle %0d", cycle);
+    open_tag = cycle < 0 || cycle % 2 == 0 ? S_A_OPEN : S_B_OPEN;
+    closed = open_tag == S_A_OPEN ? u_model.s_a : u_model.s_b;
+    t_car = first_in(CAR, t_fall, t_now);
+    t_rst = first_in(RST_END, t_fall, t_now);
+    t_hold = first_in(HOLD, t_fall, t_now);
+    t_open = first_in(open_tag, t_fall, t_now);
+
+    // Without a carrier the rising edge ends the sample
+    if (no_carrier) begin
+      if (t_rst >= 0 || u_model.rst !== 1'b1)
+        fail($sformatf("%s: P's reset ended without a carrier edge, RST %b at the end", what, u_model.rst));
+      if (t_hold >= 0 || u_model.rect_hold !== 1'b0)
+        fail($sformatf("%s: RECT_HOLD rose without a carrier edge", what));
+      if (t_open >= 0 || closed !== 1'b1)
+        fail($sformatf("%s: the sample switch opened without a carrier edge", what));
+      return;
+    end
+    if (t_car < 0) begin
+      fail($sformatf("%s: no carrier edge in the low half", what));
+      return;
+    end
+
+    if (t_car > t_fall + SLACK_NS && rst_after_fall !== 1'b1)
+      fail($sformatf("%s: RST %b after the falling edge, before the first carrier edge", what, rst_after_fall));
+    if (count_in(RST_END, t_fall, t_now) != 1 || t_rst < t_car || t_rst > t_car + SLACK_NS
+        || count_in(RST, t_fall + SLACK_NS, t_now) != 0 || u_model.rst !== 1'b0)
+      fail($sformatf("%s: P's reset ended %0d times, the first %.1f ns after the first carrier edge, RST %b at the end",
+                     what, count_in(RST_END, t_fall, t_now), t_rst - t_car, u_model.rst));
+    if (cycle >= 0) begin
+      if (count_in(HOLD, t_fall, t_now) != 1 || t_hold < t_car || t_hold > t_car + SLACK_NS
+          || u_model.rect_hold !== 1'b1)
+        fail($sformatf("%s: RECT_HOLD rose %0d times, the first %.1f ns after the first carrier edge, %b at the end",
+                       what, count_in(HOLD, t_fall, t_now), t_hold - t_car, u_model.rect_hold));
+    end else if (t_hold >= 0 || u_model.rect_hold !== 1'b0) begin
+      fail($sformatf("%s: RECT_HOLD in the warm-up", what));
+    end
+
+    if (t_open < 0 || count_in(open_tag, t_fall, t_now) != 1 || closed !== 1'b0) begin
+      fail($sformatf("%s: the sample switch opened %0d times, %b at the end", what, count_in(open_tag, t_fall, t_now),
+                     closed));
+      return;
+    end
+    periods = count_in(CAR, t_fall, t_open) - 1;
+    t_last = last_in(CAR, t_fall, t_open);
+    if (periods != ACQ_PERIODS || t_open > t_last + SLACK_NS)
+      fail($sformatf("%s: the sample switch opened %.1f ns after carrier edge %0d of the acquisition, want edge %0d",
+                     what, t_open - t_last, periods, ACQ_PERIODS));
   endtask
 
   // Checks at a cut: PD high gives the last final code back at once, DONE
@@ -175,15 +274,16 @@ module logic_tb;
   task automatic burst(input real c_offset, input bit release_low, input bit check_best, output int final_code);
     logic [5:0] decided, want;
     logic results [DECISIONS];
-    realtime t_release, t_edge, t_fall, t_done, t_hold;
-    int best, cycle, index, edges;
+    logic rst_after_fall;
+    realtime t_release, t_edge, t_fall, t_done, t_hold, t_hold_up, t_hold_end;
+    int best, cycle, index, edges, periods, periods_a, open_tag;
     final_code = -1;
     decided = '0;
     c_offset_f = c_offset;
     if (release_low) @(negedge clk);
     else @(posedge clk);
     #(PERIOD_NS / 4);
-    clear_rises();
+    clear_edges();
     frozen = 1'b0;
     t_release = $realtime;
     if (release_by_por) por_n = 1'b1;
@@ -205,6 +305,7 @@ module logic_tb;
       @(negedge clk);
       t_fall = $realtime;
       #(SLACK_NS);
+      rst_after_fall = u_model.rst;
       if (cycle >= 2 && cycle % 2 == 0) begin
         if (index == lost_ready) release u_model.u_comparator.ready;
         results[index] = u_model.result;
@@ -213,6 +314,21 @@ module logic_tb;
           fail($sformatf("decision %0d: RESULT %b", index, results[index]));
         decided[5 - index] = results[index];
       end
+      // High halves from the search on: RECT_HOLD never rises there and
+      // falls on the edge after each search low half; without a carrier
+      // that edge opens the closed sample switch
+      t_hold_up = first_in(HOLD, t_edge, t_fall);
+      if (cycle >= 0 && t_hold_up >= 0)
+        fail($sformatf("edge of search cycle %0d: RECT_HOLD high %.1f ns after the edge, for %.1f ns", cycle,
+                       t_hold_up - t_edge, first_in(HOLD_END, t_hold_up, t_fall) - t_hold_up));
+      if (cycle >= 1) begin
+        t_hold_end = first_in(HOLD_END, t_edge, t_fall);
+        if (!no_carrier && (t_hold_end < 0 || t_hold_end > t_edge + SLACK_NS))
+          fail($sformatf("edge of search cycle %0d: RECT_HOLD still high %.1f ns after the edge", cycle, SLACK_NS));
+        open_tag = cycle % 2 == 1 ? S_A_OPEN : S_B_OPEN;
+        if (no_carrier && first_in(open_tag, t_edge, t_edge + SLACK_NS) < 0)
+          fail($sformatf("edge of search cycle %0d: the sample switch of the cycle before did not open", cycle));
+      end
       if (cycle < 0) begin
         if (code !== held_code) fail($sformatf("warm-up edge %0d: CODE %0d, want %0d", n, code, held_code));
         if (u_model.rect_hold !== 1'b0 || done !== 1'b0)
@@ -220,24 +336,38 @@ module logic_tb;
       end else if (cycle < SEARCH_EDGES) begin
         want = cycle_code(cycle, decided);
         if (code !== want) fail($sformatf("search cycle %0d: CODE %0d, the decisions call for %0d", cycle, code, want));
-        if (u_model.rect_hold !== 1'b1 || done !== 1'b0)
-          fail($sformatf("search cycle %0d: RECT_HOLD %b DONE %b", cycle, u_model.rect_hold, done));
+        if (done !== 1'b0) fail($sformatf("search cycle %0d: DONE %b", cycle, done));
       end
       if (stop_half >= 0 && 2 * cycle + 1 == stop_half) begin
         #(PERIOD_NS / 4 - SLACK_NS);
         cut();
         return;
       end
+      // Each low half of the warm-up and the search samples, judged just
+      // before the next rising edge; A and B of a pair alike
+      if (cycle >= -WARMUP && cycle < SEARCH_EDGES) begin
+        #(PERIOD_NS / 2 - 2 * SLACK_NS);
+        check_acquisition(cycle, rst_after_fall, t_fall, periods);
+        if (cycle >= 0 && cycle % 2 == 1 && periods != periods_a)
+          fail($sformatf("decision %0d: A sampled over %0d carrier periods, B over %0d", cycle / 2, periods_a,
+                         periods));
+        periods_a = periods;
+      end
     end
 
     // DONE on the falling edge after the twelfth search edge, counted from
-    // the first RECT_HOLD, and the final code with the last RESULT as bit 0
+    // the release and, with a carrier, from the first RECT_HOLD; the final
+    // code with the last RESULT as bit 0
     t_done = first_in(DONE, t_release, $realtime);
     t_hold = first_in(HOLD, t_release, $realtime);
     if (count_in(DONE, t_release, $realtime) != 1 || t_done < t_fall || t_done > t_fall + SLACK_NS)
       fail($sformatf("DONE rose %0d times, first %.1f ns after the falling edge after the twelfth search edge",
                      count_in(DONE, t_release, $realtime), t_done - t_fall));
-    if (t_hold < 0) begin
+    edges = count_in(CLK, t_release, t_done < 0 ? $realtime : t_done);
+    if (edges != WARM_EDGES + SEARCH_EDGES) fail($sformatf("%0d rising CLK edges from the release to DONE", edges));
+    if (no_carrier) begin
+      if (t_hold >= 0) fail("RECT_HOLD rose without a carrier");
+    end else if (t_hold < 0) begin
       fail("no RECT_HOLD, so no search");
     end else begin
       edges = count_in(CLK, t_hold, t_done < 0 ? $realtime : t_done);
@@ -436,6 +566,25 @@ module logic_tb;
       release u_model.u_comparator.ready;
       case_name = "after no decisions";
       burst(5e-12, 1'b1, 1'b1, final_code);
+      must_finish(final_code);
+    end
+
+    // No carrier from the slicer, held low and held high. P's reset never
+    // ends in a low half and RECT_HOLD never rises, so in silicon both
+    // samples hold zero (design review R4-11); the model's detector does not
+    // see P's reset, so only the logic is judged here: the rising edge still
+    // opens each switch, and DONE comes on the same edge.
+    for (int level = 0; level <= 1; level++) begin
+      case_name = $sformatf("no carrier, CAR %0d", level);
+      if (level) force u_model.car = 1'b1;
+      else force u_model.car = 1'b0;
+      no_carrier = 1'b1;
+      burst(5e-12, level, 1'b0, final_code);
+      must_finish(final_code);
+      no_carrier = 1'b0;
+      release u_model.car;
+      case_name = "after no carrier";
+      burst(5e-12, 1'b0, 1'b1, final_code);
       must_finish(final_code);
     end
 

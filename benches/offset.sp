@@ -12,18 +12,18 @@ offset: detector and comparator offset, found by stepping the field between the 
 * first guess: latch difference 4 ns after the strobe, per volt of step (tt)
 .csparam guess_latch=1
 .csparam guess_gain=2.9
+* A 2 ns step moved the flip by one cell of the search's grid (0.7 mV at
+* the tank) and saves a quarter of the CPU of 30 samples; the decision deck
+* keeps 1 ns.
+.csparam t_max=2n
 
-* warm-up A cycles, one A cycle, one B cycle, then the strobe
-.subckt edges s_a s_b rst rect_hold cmp_clk ready vdd
-vrst rst_s 0 PULSE(0 {vdd} 3n 0.2n 0.2n {1u-3.2n} 2u)
-vhold hold_s 0 PULSE(0 {vdd} {twarm+1u} 0.2n 0.2n {1u+2.8n} 2u)
-vsa sa_s 0 PWL(0 {vdd} {twarm+2u} {vdd} {twarm+2u+0.2n} 0)
-vsb sb_s 0 PWL(0 0 {twarm+2u+5n} 0 {twarm+2u+5.2n} {vdd} {twarm+4u} {vdd} {twarm+4u+0.2n} 0)
-vck ck_s 0 PWL(0 0 {twarm+4u+1n} 0 {twarm+4u+1.2n} {vdd})
-xbrst rst_s 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
-xbhold hold_s 0 0 vdd vdd rect_hold sky130_fd_sc_hd__buf_2
-xbsa sa_s 0 0 vdd vdd s_a sky130_fd_sc_hd__buf_2
-xbsb sb_s 0 0 vdd vdd s_b sky130_fd_sc_hd__buf_2
-xbck ck_s 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
-.ends edges
+* The phase gating as digital gates with delays measured at tt, where the
+* mismatch rows run; the cells that drive the detector and comparator stay
+* the kit's transistor cells.
+.include $ROOT/build/logic/tuner_phase_gates_tt.spice
+.subckt phase_cells clk car sa sb dec hold ready s_a s_b cmp_clk rst rect_hold vdd
+ain [sa sb dec hold vdd 0] [d_sa d_sb d_dec d_hold d_one d_zero] phase_in
+xphase clk car d_zero d_zero d_zero d_zero d_zero d_zero d_one d_sa d_sb d_dec d_zero d_hold d_zero ready
++ k5 k4 k3 k2 k1 k0 en_o s_a s_b cmp_clk rst rect_hold done_o vdd 0 tuner_phase_gates
+.ends phase_cells
 .end

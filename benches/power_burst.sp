@@ -17,8 +17,8 @@ vpd pd_s 0 PWL(0 {vdd} {release} {vdd} {release+2n} 0)
 rpd pd_s pd 100
 
 xfield la lb field coffset=5p
-xfront la lb vrect vdd_front 0 en c5 c4 c3 c2 c1 c0 rect_hold rst s_a s_b cmp_clk result ready por_n tuner_front
-xlogic clk pd por_n result ready c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd_logic 0 tuner_logic
+xfront la lb vrect vdd_front 0 en c5 c4 c3 c2 c1 c0 rect_hold rst s_a s_b cmp_clk result ready por_n car tuner_front
+xlogic clk car pd por_n result ready c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd_logic 0 tuner_logic
 cload vrect 0 200p
 iload vrect 0 10u
 cpin_done done 0 50f
@@ -33,6 +33,7 @@ cw_s_b s_b 0 10f
 cw_cmp_clk cmp_clk 0 10f
 cw_hold rect_hold 0 10f
 cw_por por_n 0 5f
+cw_car car 0 10f
 
 * sleeping pump: VCP on VRECT (see the tune burst)
 .ic v(vrect)=3 v(xfront.xbank.xdriver.vcp)=3

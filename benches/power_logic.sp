@@ -1,8 +1,10 @@
 * power logic: the search logic as the kit's transistor cells, driven as in a burst
 * The front end is left out to keep the run short. Its inputs load the logic
 * with estimated wire and gate capacitance, the power-on reset follows the
-* bias cell's timing at tt, and the comparator keeps every other bit and
-* reports READY two delay cells after its strobe.
+* bias cell's timing at tt, and the slicer's carrier runs for one pair.
+* The comparator stand-in reports READY two delay cells after its strobe,
+* which READY then ends, and toggles RESULT on each READY, so it keeps every
+* other bit.
 .include $ROOT/build/logic/tuner_logic_cells.spice
 
 * ngspice tightens the step control (trtol 1) only in decks with XSPICE
@@ -21,12 +23,15 @@ vpd pd_s 0 PWL(0 {vdd} {release} {vdd} {release+2n} 0)
 rpd pd_s pd 100
 vpor por_s 0 PWL(0 0 {por} 0 {por+2n} {vdd})
 rpor por_s por_n 1k
-vres res_s 0 PULSE(0 {vdd} 1.05u 2n 2n 3.996u 8u)
-rres res_s result 1k
+
+* Carrier from the slicer's output stage (1k estimated); the bench adds its
+* source vcar
+rcar car_s car 1k
 
 xready1 cmp_clk 0 0 vdd vdd ready1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xready2 ready1 0 0 vdd vdd ready sky130_fd_sc_hd__clkdlybuf4s50_1
-xlogic clk pd por_n result ready c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd_logic 0 tuner_logic
+xresult ready result_n por_n 0 0 vdd vdd result result_n sky130_fd_sc_hd__dfrbp_1
+xlogic clk car pd por_n result ready c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd_logic 0 tuner_logic
 
 * loads: wire and the front end's input gates (estimated)
 cl_c5 c5 0 15f

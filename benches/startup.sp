@@ -7,9 +7,7 @@
 * The macro's two levels are wired here by hand so that the bias cell's own
 * supply current can be measured.
 
-* The 500 kHz bench clock's phase to the carrier turns once every 16.7 us,
-* and the held value's phase-dependent sawtooth (design notes) beats with
-* it by several mV; the 1 mV band of the plan does not hide that.
+* 500 kHz bench clock
 .param tclk=2u
 * POR_N rises 12.4 us into the run at ss, 0 C, the slowest corner, after a
 * 1 us supply ramp, so PD is released 1 us before the eighth edge, at 14 us.
@@ -35,7 +33,7 @@ xfield la lb field coffset=5p
 * the bank's EN is the logic's EN, which also enables the bias
 xbank la lb vrect vdd 0 c0 c1 c2 c3 c4 c5 rst en cap_bank
 xrect la lb vrect rect_hold vdd 0 rectifier
-xdet la lb vbn vbdiv rst s_a s_b ca cb vdd 0 peak_detector
+xdet la lb vbn vbdiv rst s_a s_b ca cb car en vdd 0 peak_detector
 xcmp ca cb cmp_clk result ready vdd 0 comparator
 vbias_meter vdd vdd_bias 0
 xbias en vbn vbdiv por_n vdd_bias 0 bias
@@ -44,7 +42,7 @@ xbias en vbn vbdiv por_n vdd_bias 0 bias
 * digital (benches/phase_gates.py) and take the RTL's outputs directly
 ain [clk_rtl pd por_n result] [d_clk d_pd d_por_n d_result] tuner_in
 artl [d_clk d_pd d_por_n d_result] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_en d_sa d_sb d_dec d_park d_hold d_done] tuner_rtl
-xphase clk d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_en d_sa d_sb d_dec d_park d_hold d_done ready
+xphase clk car d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_en d_sa d_sb d_dec d_park d_hold d_done ready
 + c5 c4 c3 c2 c1 c0 en s_a s_b cmp_clk rst rect_hold done vdd 0 tuner_phase_gates
 
 cload vrect 0 200p

@@ -141,8 +141,9 @@ def logic_includes(folder, header, netlist, vdd):
         raise BenchError(f"TUNE_PHASE is {phase}, not gates or cells")
     path, delays = prepare(folder, header, netlist, vdd)
     print("phase_gates = 1")
-    for name, (rise, fall) in delays.items():
-        print(f"gate {name} rise {1e12 * rise:.1f} ps fall {1e12 * fall:.1f} ps")
+    for name, (rise, fall, *reset) in delays.items():
+        print(f"gate {name} rise {1e12 * rise:.1f} ps fall {1e12 * fall:.1f} ps"
+              + "".join(f" reset {1e12 * value:.1f} ps" for value in reset))
     return ["benches/tuner_logic_gates.spice", str(path)]
 
 

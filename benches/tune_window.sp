@@ -8,7 +8,7 @@
 vsup vdd 0 {vdd}
 xfield la lb field coffset={coffset}
 * parked as the macro is after DONE, so the bank pump is idle
-xref la lb vrect vdd 0 0 k5 k4 k3 k2 k1 k0 0 vdd 0 0 0 result ready por_n tuner_front
+xref la lb vrect vdd 0 0 k5 k4 k3 k2 k1 k0 0 vdd 0 0 0 result ready por_n car tuner_front
 cload vrect 0 200p
 iload vrect 0 10u
 

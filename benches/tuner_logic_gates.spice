@@ -2,10 +2,10 @@
 * (benches/phase_gates.py), whose output cells stay the kit's transistor
 * cells. The deck defines the model tuner_rtl and includes the gate netlist.
 
-.subckt tuner_logic clk pd por_n result ready code_5 code_4 code_3 code_2 code_1 code_0 en s_a s_b cmp_clk rst rect_hold done VDD VSS
+.subckt tuner_logic clk car pd por_n result ready code_5 code_4 code_3 code_2 code_1 code_0 en s_a s_b cmp_clk rst rect_hold done VDD VSS
 ain [clk pd por_n result] [d_clk d_pd d_por_n d_result] tuner_in
 artl [d_clk d_pd d_por_n d_result] [c5 c4 c3 c2 c1 c0 en_i sa sb dec park hold done_i] tuner_rtl
-xphase clk c5 c4 c3 c2 c1 c0 en_i sa sb dec park hold done_i ready
+xphase clk car c5 c4 c3 c2 c1 c0 en_i sa sb dec park hold done_i ready
 + code_5 code_4 code_3 code_2 code_1 code_0 en s_a s_b cmp_clk rst rect_hold done VDD VSS tuner_phase_gates
 .ends tuner_logic
 

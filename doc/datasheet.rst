@@ -70,17 +70,29 @@ detector settle, and searches for twelve cycles:
 =====  =======================================  ========================================
 Cycle  CLK high (1 us)                          CLK low (1 us)
 =====  =======================================  ========================================
-2k     trial code applied; P and C_A reset;     reset released; RECT_HOLD holds the
-       the rectifier feeds VRECT                rectifier's output; P and C_A acquire
+2k     trial code applied; P and C_A reset;     reset released on the first carrier
+       the rectifier feeds VRECT                edge; RECT_HOLD holds the rectifier's
+                                                output; P and C_A acquire; S_A opens
+                                                eleven carrier periods later
 2k+1   trial code minus one; P and C_B reset    as above with C_B
 =====  =======================================  ========================================
 
-The rising edge that ends cycle 2k+1 opens S_B and strobes the comparator a
-few delay cells later; the next sample switch closes only once the
-comparator reports READY, or on the falling edge if it never does. On the
-falling edge after the twelfth search edge the final code, bit 0 from the
-last RESULT, is written and DONE rises. At power-up the bias cell's
-power-on reset loads code 32.
+The carrier edges come from a slicer on the detector's dummy divider, whose
+output rises each time LB climbs through its mean. A counter in the phase
+gating counts them, so each acquisition lasts exactly eleven carrier periods
+(811 ns) from the same carrier phase, and the two samples of a pair differ
+in their codes alone. The rising edge that ends cycle 2k+1 strobes the
+comparator a few delay cells later. The strobe ends as soon as the
+comparator reports READY, whose output latch holds RESULT, and the next
+sample switch closes and P's reset starts then, or on the falling edge if
+READY never comes. On the falling edge after the twelfth search edge the
+final code, bit 0 from the last RESULT, is written and DONE rises. At
+power-up the bias cell's power-on reset loads code 32.
+
+The slicer follows tanks from 1.2 V to 4.4 V of peak at every corner (the
+lowest and highest that we simulated). With no carrier edge at all P stays
+in reset, both samples hold zero and each decision is the comparator's tie;
+the search still ends after its twelve cycles.
 
 Results
 -------

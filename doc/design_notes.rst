@@ -92,13 +92,67 @@ Phase-dependent held value (DR2)
    With a pull-down of 10 nA or less, P never reaches a steady state within
    the 1 us acquisition. The subthreshold follower keeps creeping up by
    about n UT T / t, 3 to 4 mV a carrier period at the sampling edge, and
-   its gate-source capacitance adds feedthrough. The held value therefore
-   carries a sawtooth of about 4 mV, and the 0.12-period phase shift between
-   the A and B samples straddles its step in about 12% of phases. A larger
-   pull-down (150 to 400 nA) with an RC filter before the switches reached
-   0.74 mV at 0.7 uA, and a wider follower 1.1 mV. Meeting 0.5 mV needs
-   about 5 us of acquisition or a feedback peak detector, which is a change
-   of plan. Still open.
+   its gate-source capacitance adds feedthrough. With the acquisition timed
+   by CLK, which is unrelated to the carrier, the held value depended on
+   how many crests fell inside it and where in the last period the switch
+   opened, and C_B was isolated 0.12 period later in phase than C_A. A
+   larger pull-down (150 to 400 nA) with an RC filter before the switches
+   reached 0.74 mV at 0.7 uA, and a wider follower 1.1 mV, against the
+   0.5 mV target; every source-follower sizing trades the ripple against
+   the creep time at about n UT T.
+
+   The acquisition is now counted in carrier periods. A slicer on the dummy
+   divider node MIDB gives the carrier CAR; P's reset ends on the first
+   rising edge of CAR after CLK falls, RECT_HOLD opens on the same edge
+   (R4-9), and the closed sample switch opens eleven edges (811 ns) later,
+   before the next rising edge. Both samples of a pair then see the same
+   eleven crests from the same phase and are isolated at the same phase.
+   The held difference at equal swings spreads 0.067, 0.128 and 0.117 mV
+   over eight phases an eighth of a period apart (decision deck, tt, ss and
+   ff, the phase cells as transistors), against 0.5 mV.
+
+Carrier slicer
+   A single NMOS or PMOS stage with a current-source load on MIDB was too
+   slow at 0.3 to 0.9 uA: the slow edge must finish while MIDB stays on one
+   side of its mean, and with the rectifier clamping LB that is only 40 %
+   of a period at a 4 V tank, so the second stage never crossed its
+   threshold at ss. The slicer is now a long-channel inverter on MIDB whose
+   input rests at the switching level of a diode-connected replica (MIDB's
+   200 kOhm returns to it instead of to VSS), and one output inverter with
+   0.5 um channels against its crowbar current. Its output rises where LB
+   climbs through its mean, about 0.6 period before LA's next crest, for
+   tanks of 1.2 to 4.4 V at tt, ss and ff, and it draws 0.77, 0.30 and
+   2.27 uA (tt, ss, ff, the slicer alone in scratch runs) while EN is
+   high. A first form with three inverters after the slicing one drew
+   0.95, 0.43 and 2.6 uA. The footers and a pull-up on EN turn it off in
+   power-down.
+
+Comparator reset kicking P
+   With the strobe ending when CLK fell, the comparator's reset kicked C_A,
+   and P with it through the closed S_A, about 120 mV below ground 1 to
+   7 ns after CLK fell, in each A cycle after a decision. P's reset needs
+   about 30 ns to pull that back, so when the first carrier edge came
+   sooner the acquisition started from below ground and the held value
+   ended up to 2.2 mV low (offset deck at tt, no mismatch, the decision
+   whose carrier edge came 6 ns after CLK fell). The strobe now ends as
+   soon as the comparator reports READY, whose output latch keeps RESULT,
+   so the kick falls inside P's reset, about 1 us before the next
+   acquisition. A flop clocked by READY latches it, because READY falls
+   again once the strobe ends and the hand-over must not undo itself.
+
+Counter released on its own edge
+   The flow's timing found a removal violation of 0.027 ns at the fast
+   corner: the acquisition flop, clocked by the carrier, released the
+   count's reset on the same edge that clocks the count, which could then
+   count it. The count now leaves reset one delay cell after that flop
+   (removal slack 0.29 ns at the fast corner).
+
+RECT_HOLD pulse at the first search edge
+   RECT_HOLD was the acquisition flop and HOLD. HOLD rises just after the
+   edge that leaves the warm-up, while the flop is still set from the last
+   warm-up sample, so RECT_HOLD pulsed for 1 ns in the logic bench and 3 ns
+   in the kit's transistor cells at tt. The gated clock now ends RECT_HOLD
+   on every rising edge.
 
 Soft divider bias remembers earlier codes
    When the swing changes, the divider's charge flows into the VBDIV
@@ -595,6 +649,92 @@ Power-down current not converged (open)
    and the README give the highest of these readings.
    powerdown_current (1 uA) is met at every setting, its 0.2 uA stretch
    at none.
+
+Offset rows at one carrier phase
+   The offset and decision decks ran one decision at one pair of sampling
+   edges, S_A opening at 6 us and S_B at 8 us against a carrier that
+   starts at time zero, while the 500 kHz clock meets the carrier at every
+   phase in use. With the carrier advanced by k eighths of a period and the
+   edges left in place (240 runs, 30 samples at each of eight phases,
+   133 CPU minutes, `signoff sim ... offset --samples 30 --at
+   phase_deg=...` on d3eba5f), offset_tank read, at 3 sigma, -52.6 to
+   +47.0 mV at 0 degrees and -71.6 to +27.0 mV at 315 degrees: the mean
+   moved from -22.3 to +9.7 mV over the phases while the spread stayed at
+   16.3 to 16.6 mV sigma.
+
+   Eight searches a sample cost too much for CI, so the decks now take
+   each sample through nine decisions in one run instead. The clock's
+   period is 27.1875 carrier periods, so B comes 0.19 period after A (0.12
+   at 500 kHz) and each decision 3/8 period after the one before, and eight
+   decisions meet the carrier at every eighth of a period. The first run of
+   the search is that long run at no step; the comparator sees only C_A
+   and C_B, so the flip at each other phase is the search's flip moved by
+   the change of C_A minus C_B over its gain per volt of tank peak, which
+   the search's own runs give (0.13). An earlier form of the deck (a clock
+   of 27.0625 periods, the search on the first decision), on a variant
+   whose strobe still ended when CLK fell, gave -1.04 and -0.89 mV at one
+   and two eighths, against -1.07 and -0.36 mV from searches with the
+   carrier advanced instead (tt, no mismatch). On the circuit of d3eba5f, driven by
+   its own phase cells, the new rows read -89.6 mV at the worst phase
+   (offset_tank_edge1, 3 sigma of 30 samples), so they fail where the
+   carrier-counted acquisition now passes.
+
+   The search now steps B of the second decision. The first, which follows
+   a warm-up in which the rectifier is never held, starts while VRECT still
+   settles (2.83 V at its A sample, 2.78 V at its B, then about 3 mV less a
+   cycle) and read about 10 mV lower at the tank than the decisions after
+   it (tt, no mismatch). That is the tank's history in a burst's first
+   decision, which the tune bench carries, not an offset of the detector
+   and comparator. The offset deck drives the switches through the phase
+   cells as digital gates with delays measured at tt (built by `make
+   logic`), since its mismatch rows run only there, with the cells that
+   drive the detector and comparator as transistors. Without the trtol of
+   1 that XSPICE forces, a run takes a third less CPU, and the flip moved
+   by one grid cell (0.7 mV at the tank) and every phase's figure by under
+   0.7 mV (tt, no mismatch). A maximum step of 2 ns instead of 1 ns moved
+   the flip by one grid cell again (1.78 to 2.48 mV at the tank, tt, no
+   mismatch, `signoff sim ... offset --samples 0`) and took 113 s of CPU
+   against 148 s, so the offset deck runs at 2 ns and the decision deck,
+   which checks the same sequence at every corner, at 1 ns.
+
+Transistor flops clocked by sub-100 ps edges
+   In the decision deck the counter's flops, as the kit's transistor cells,
+   missed and doubled counts: the slicer's output rises in under 100 ps,
+   inside one time step of 0.25 to 0.5 ns, and the flops' internal nodes
+   then settled in wrong states (one stage toggled on a falling edge). The
+   same cells counted correctly from a PULSE source at steps of 1 ns and
+   0.2 ns, and from the slicer at a maximum step of 0.25 ns, so the fault is
+   the solver's. The flop clocked by READY failed the same way. In the
+   decision deck, and in the tune bench's run with the phase cells as
+   transistors, CAR and READY now reach the phase cells through bridges
+   whose 0.2 ns ramps the solver steps through; at 1 ns steps and trtol 1
+   or 7 every acquisition then lasted 812 ns.
+
+Carrier count lost in the gate model
+   In the startup deck at ff the held value fell to 0.274 V against
+   0.335 V at some edges, and two of the 30 offset samples read a held
+   difference of 40 and 58 mV at one phase. The carrier count skipped: in
+   one acquisition it went 0, 9, 2, 11, because XSPICE left the carry gate
+   of the top bit high after its inputs had fallen. The counter's flops
+   took 99 to 126 ps from clock to Q, so its bits changed a fraction of a
+   picosecond apart, the carry gates posted glitches, and one glitch's
+   falling event was lost. The same counter counted correctly alone in a
+   digital deck, and inertial delays on every gate made the skips more
+   frequent. The gate model now gives each gate one delay, the mean of its
+   rise and fall, and every flop on one clock the same clock-to-Q and
+   reset delay, the means over them, so a count's bits change at one
+   instant. In the startup deck at ff every acquisition then counted
+   without a skip (the count printed by eprint in a scratch copy), and the
+   bench met its 1 mV band 11.0 us after PD release.
+
+Carrier in the power bench's logic run
+   The carrier clocks seven of the logic's flops whenever EN is high, which
+   raises the logic's current over a burst from 0.49 to 2.2 uA at tt, and
+   the transistor cells take about 70 time points a carrier period, so the
+   logic run with the carrier for the whole burst took 42 CPU minutes. It
+   now runs the carrier for one search pair and adds the extra charge of
+   that pair over the pair before it, spread over the burst (1.74 uA during
+   the carrier, 6.35 uA of active current at tt in 20.6 CPU minutes).
 
 Flip search from a first guess
    The offset and decision decks found the flip with nine bisection runs

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, a second reading of it found three
 more cases (R2), a review of the first cut found fourteen (R3), and a review
-of the corners work eleven (R4). This table
+of the corners work eleven (R4), and a check of the offset rows one (R5).
+This table
 keeps every finding with the fix taken and the test or run that covers it.
 Status gives the figure of the run named; runs are schematic runs, with the
 bank's array extracted from the full run of 0db7d24 on (see the README for how
@@ -36,9 +37,9 @@ each was made).
      - high
      - Follower pull-down of at most 10 nA while acquiring; P reset with its
        sample capacitor connected.
-     - detector deck at four carrier phases of the sampling edge, held-value
-       difference under 0.5 mV
-     - Open. CA minus CB at four phases: -0.73, -4.06, -0.74, +0.85 mV (detector deck, tt); the creep of a subthreshold follower within 1 us of acquisition sets it (design notes).
+     - held_phase_spread (decision deck, eight carrier phases an eighth of
+       a period apart, every corner), under 0.5 mV; offset_tank_edge1 to 7
+     - Fixed with R4-6: the held difference at equal swings spreads 0.065 mV over the eight phases at tt (decision deck, `signoff sim`), against 4.06 mV over four phases before; the figures at every corner are in the README.
    * - DR3
      - The divider passes no DC, so the gain from tank crest to follower gate
        is 0.17, not 0.25, and the offset budget at the detector input is
@@ -161,13 +162,13 @@ each was made).
      - medium
      - Final values from a 40 us hold and a crossing on the waveform.
      - settle_slow, bias_startup; a bias cell slowed by 7 pF on VBN
-     - Fixed in the bench: the startup deck holds the code for 40 us after PD release and reads the last exit from 1 mV (held value) and 1 % (bias current) on the waveform; the slowed bias cell reads 26 us where the old deck read 21 us. With the plan's 1 mV band the held value never settles (3.0 mV over the last three periods at ss: the carrier-phase sawtooth of R3-9 beating with the 500 kHz clock, and TAP), so the deck prints no settle_us and both rows are open; the bias current settles in 9.9 us at ss. Three attempts (TAP fed from VRECT, a faster detector with a droop filter, a longer sleep before release; design notes) did not close them, and both stay in the open items with the analysis.
+     - Fixed in the bench: the startup deck holds the code for 40 us after PD release and reads the last exit from 1 mV (held value) and 1 % (bias current) on the waveform; the slowed bias cell reads 26 us where the old deck read 21 us. With the carrier-counted acquisition (R4-6) the sawtooth of R3-9 is gone and the deck reads 11.0 us at ff, but at tt and ss the held value still moves -0.59 and +0.48 mV over the last three periods as the tank settles (TAP), so it prints no settle_us there and both rows stay open (`signoff sim`, startup deck). Three attempts (TAP fed from VRECT, a faster detector with a droop filter, a longer sleep before release; design notes) did not close them, and both stay in the open items with the analysis.
    * - R3-7
      - The offset deck isolates the comparator's inputs after the strobe.
      - medium
      - Drive the detector and comparator through the phase cells.
      - offset rows
-     - Partly: the decision deck does so without mismatch; the mismatch rows still read the offset deck (offset_sequence in the open items).
+     - Fixed: the offset deck drives the detector and comparator through the phase cells as digital gates with delays measured at tt, whose output cells stay the kit's transistors, so S_A closes after the strobe as in a burst; the decision deck does the same with every phase cell as transistors.
    * - R3-8
      - `make setup` fails on Debian's externally managed Python.
      - low
@@ -180,7 +181,7 @@ each was made).
      - medium
      - Larger pull-down with an RC filter.
      - detector deck at four phases; startup deck
-     - Open (detector_phase in the open items). The startup deck shows the same sawtooth as a beat of several mV between the 500 kHz clock and the carrier. Six variants with a pull-down of 0.3 or 0.6 uA, 1 or 2 pF on P and an 80 to 300 kOhm droop filter (detector deck, tt, four phases) left the held value spanning 2.9 to 6.0 mV over the phases, against 3.7 mV now: the follower still creeps 4 to 5 mV a carrier period at the end of the 1 us acquisition. Bringing it under 1 mV needs a feedback peak detector or a longer acquisition, a change of plan (design notes).
+     - Fixed with R4-6, the carrier-counted acquisition, after six variants of the pull-down and a droop filter had left 2.9 to 6.0 mV (design notes). The startup deck's held value no longer beats with the clock: from the fourth sample after PD release it moves by under 0.6 mV a period at tt, ss and ff, and only as the tank settles (`signoff sim`, startup deck).
    * - R3-10
      - DONE on the twelfth rising edge would cut the bit-0 strobe.
      - high
@@ -302,8 +303,11 @@ each was made).
        divider node, N = 11 edges, CLK edge as fallback.
      - detector deck at four phases within 0.5 mV; settle_slow,
        bias_startup
-     - Not built yet; it follows the model. detector_phase, settle_slow
-       and bias_startup stay open with their figures.
+     - Fixed: a replica-biased slicer on MIDB gives CAR, and a counter in
+       the phase cells ends P's reset on its first edge after CLK falls and
+       opens the switch eleven edges later; held_phase_spread is met at
+       every corner. settle_slow and bias_startup stay open, at ss and tt,
+       for the tank's own settling alone (tap_settling).
    * - R4-7
      - A switch that opens at LA's crest leaves both its nodes at the on
        level; opening bit 0 drove Y0 to 4.81 V and X0 to -0.69 V, so its
@@ -331,8 +335,11 @@ each was made).
        12 % of pairs.
      - medium
      - RECT_HOLD opens on the carrier edge that ends P's reset.
-     - detector deck with one phase inside the 8.85 ns wrap
-     - Not built yet; it follows the model, with R4-6.
+     - held_phase_spread: B's edge moves 0.19 period against A's in the
+       decision deck, so at least one of its eight phases falls inside the
+       wrap
+     - Fixed: RECT_HOLD rises with the acquisition flop, on the carrier edge
+       that ends P's reset, and the gated clock ends it at the rising edge.
    * - R4-10
      - Neither planned gate rail holds about 4 V: a VDD doubler gives at
        most 3.1 V at ss, and a peak rectifier on the tank alone is
@@ -349,4 +356,13 @@ each was made).
      - The reset ends a fixed delay after CLK falls when no edge comes,
        and the first sample of a pair sets the rule for both.
      - a weak-tank case of the detector deck
-     - Not built yet; it follows the model, with R4-6.
+     - Not built: with no carrier edge P stays in reset and each decision
+       is the comparator's tie; the slicer follows tanks from 1.2 V up
+       (acquisition_fallback in the open items).
+   * - R5-1
+     - The offset rows ran at one carrier phase; at 315 degrees offset_tank
+       read -71.6 mV (3 sigma, tt).
+     - high
+     - Carrier-counted acquisition (R4-6).
+     - offset_tank_edge1 to 7
+     - Fixed: worst phase -47.2 mV (offset deck, 30 samples, tt).

@@ -14,11 +14,14 @@ module tuner_model (
   output real        peak_v
 );
 
+  localparam real CARRIER_NS = 1e3 / 13.56;
+
   logic en, s_a, s_b, cmp_clk, rst, rect_hold, result, ready;
+  logic car = 1'b0;
   real  c_bank_f, g_bank_s, ca, cb;
 
   tuner_logic u_logic (
-    .clk, .pd, .por_n, .result, .ready,
+    .clk, .car, .pd, .por_n, .result, .ready,
     .code, .en, .s_a, .s_b, .cmp_clk, .rst, .rect_hold, .done
   );
 
@@ -26,6 +29,11 @@ module tuner_model (
 
   // The rectifier feeds VRECT except while RECT_HOLD is high
   tank u_tank (.code, .c_bank_f, .g_bank_s, .c_offset_f, .loaded(!rect_hold), .peak_v);
+
+  // Carrier from the detector's slicer, low while the macro is disabled. It
+  // keeps one phase grid from time 0, unrelated to CLK's, so the sampling
+  // edges meet it at every phase over a run.
+  always #(CARRIER_NS / 2) car = en === 1'b1 ? ~car : 1'b0;
 
   detector u_detector (.peak_v, .s_a, .s_b, .ca, .cb);
 

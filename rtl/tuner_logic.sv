@@ -3,6 +3,7 @@
 
 module tuner_logic (
   input  logic       clk,
+  input  logic       car,
   input  logic       pd,
   input  logic       por_n,
   input  logic       result,
@@ -26,7 +27,7 @@ module tuner_logic (
   );
 
   tuner_phase u_phase (
-    .clk, .code(code_i), .en(en_i), .sa, .sb, .dec, .park, .hold, .done(done_i), .ready,
+    .clk, .car, .code(code_i), .en(en_i), .sa, .sb, .dec, .park, .hold, .done(done_i), .ready,
     .code_o(code), .en_o(en), .s_a, .s_b, .cmp_clk, .rst, .rect_hold, .done_o(done)
   );
 

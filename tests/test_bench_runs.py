@@ -150,11 +150,14 @@ def test_tune_bench_fails_when_ngspice_fails(tmp_path):
 
 
 def test_power_bench_sums_both_runs(tmp_path):
-    reply = "t_done = 6.2e-05\ni_front = 3.1e-06\ni_logic = 0.4e-06"
+    # the carrier's pair draws 5 pC more than the pair before: 1.25 uA over
+    # 4 us, and 1.15 uA over the 50 us burst
+    reply = "t_done = 6.2e-05\ni_front = 3.1e-06\ni_logic = 0.4e-06\nq_carrier = 7e-12\nq_reference = 2e-12"
     result = run_bench(tmp_path, "power_bench.py", {"power_burst": reply, "power_logic": reply, "phase": "measures=1e-10"})
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
-    assert abs(out["active_current_ua"] - 3.5) < 1e-6
+    assert abs(out["logic_carrier_ua"] - 1.25) < 1e-6
+    assert abs(out["active_current_ua"] - 4.65) < 1e-6
     assert abs(out["burst_us"] - 50) < 1e-6
 
 

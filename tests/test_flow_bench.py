@@ -19,10 +19,13 @@ PHASE = {"u_phase.g_clk_delay[0].u_delay": "sky130_fd_sc_hd__clkdlybuf4s50_1",
 
 
 def test_timing_run_gives_its_slacks_in_ns():
-    setup, hold, cells = flow_bench.parse_sta(SLOW, "slow")
+    setup, hold, cells, clocks = flow_bench.parse_sta(SLOW, "slow")
     assert setup == pytest.approx(2.9206289324794534, abs=1e-12)
     assert hold == pytest.approx(0.375617658719431, abs=1e-12)
     assert cells == PHASE
+    assert clocks == {"CLK": (pytest.approx(2.9206289), pytest.approx(0.3756177)),
+                      "CAR": (pytest.approx(71.150613), pytest.approx(0.8372312)),
+                      "READY": (pytest.approx(2.9206289), None)}
 
 
 def test_negative_slack_keeps_its_sign():
@@ -54,10 +57,39 @@ def test_worst_of_the_case_corners():
     ("time_unit_s = 9.999999717180685e-10", "time_unit_s = 1e-12"),
     ("time_unit_s = 9.999999717180685e-10\n", ""),
     ("hold_slack_ns = 0.375617658719431", "hold_slack_ns = 0.375617658719431\nhold_slack_ns = 0.1"),
+    ("unclocked_registers = 0\n", ""),
+    ("unclocked_registers = 0", "unclocked_registers = 0.5"),
+    ("unclocked_registers = 0", "unclocked_registers = nan"),
+    ("unclocked_registers = 0", "unclocked_registers = 0\nunclocked_registers = 0"),
 ])
 def test_missing_or_garbled_timing_fails(change):
     with pytest.raises(bench_run.BenchError):
         flow_bench.parse_sta(SLOW.replace(*change), "slow")
+
+
+def test_a_register_without_a_clock_fails():
+    text = SLOW.replace("unclocked_registers = 0", "unclocked u_phase.u_acq/CLK\nunclocked_registers = 1")
+    with pytest.raises(bench_run.BenchError, match="1 registers have no clock"):
+        flow_bench.parse_sta(text, "slow")
+
+
+@pytest.mark.parametrize("change", [
+    ("clock_slack_ns CAR 71.15061330795288", "clock_slack_ns CAR none"),
+    ("clock_slack_ns CAR 71.15061330795288", "clock_slack_ns CAR INF"),
+    ("clock_slack_ns CAR 71.15061330795288", "clock_slack_ns CAR 1.0000000433293989e+39"),
+    ("clock_slack_ns CAR 71.15061330795288 0.8372311592102051", "clock_slack_ns CAR 71.15061330795288 0.84ns"),
+    ("clock_slack_ns CAR 71.15061330795288 0.8372311592102051", "clock_slack_ns CAR 71.15061330795288"),
+    ("clock_slack_ns CAR", "clock_slack_ns CLK"),
+])
+def test_missing_or_garbled_clock_slack_fails(change):
+    with pytest.raises(bench_run.BenchError):
+        flow_bench.parse_sta(SLOW.replace(*change), "slow")
+
+
+def test_timing_run_without_clocks_fails():
+    text = "\n".join(line for line in SLOW.splitlines() if not line.startswith("clock_slack_ns"))
+    with pytest.raises(bench_run.BenchError, match="no clock"):
+        flow_bench.parse_sta(text, "slow")
 
 
 def test_empty_timing_run_fails():
@@ -136,6 +168,8 @@ def test_flow_bench_end_to_end(tmp_path):
     result = run_bench(tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["setup_slack_ns = 2.9206", "hold_slack_ns = 0.0594", "route_violations = 6"]
+    assert "slow, setup and hold slack of each clock: CLK 2.921 and 0.376 ns, CAR 71.151 and 0.837 ns, " \
+           "READY 2.921 and none ns" in result.stderr
 
 
 @pytest.mark.parametrize("fault", ["make", "crash", "sta_fast", "1_2_yosys.v", "5_2_route.json", "6_drc.lyrdb"])

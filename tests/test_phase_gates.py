@@ -55,8 +55,8 @@ def test_delay_deck_loads_each_gate_with_its_readers():
 
 def test_unknown_cell_fails():
     design = json.loads((CASES / "phase_small.json").read_text())
-    design["modules"]["gating"]["cells"]["u_delay"]["type"] = "sky130_fd_sc_hd__dfrtp_1"
-    design["modules"]["gating"]["cells"]["u_delay"]["connections"] = {"CLK": [6], "D": [3], "RESET_B": ["1"], "Q": [7]}
+    design["modules"]["gating"]["cells"]["u_delay"]["type"] = "sky130_fd_sc_hd__dlxtp_1"
+    design["modules"]["gating"]["cells"]["u_delay"]["connections"] = {"D": [3], "GATE": [6], "Q": [7]}
     with pytest.raises(phase_gates.PhaseGateError, match="no digital gate"):
         small_plan(design)
 
@@ -84,3 +84,84 @@ def test_non_positive_delay_fails():
     plan = small_plan()
     with pytest.raises(phase_gates.PhaseGateError, match="delay of"):
         phase_gates.gate_delays(plan, measured(plan, rise=-1e-12))
+
+
+def flop_plan(**options):
+    design = json.loads((CASES / "phase_flop.json").read_text())
+    return phase_gates.plan(design, "counting", KIT, **options)
+
+
+def flop_figures(plan, clock_rise=300e-12, clock_fall=250e-12, reset_fall=150e-12):
+    figures = measured(plan)
+    for line in phase_gates.delay_deck(plan, KIT, 1.8).splitlines():
+        if line.startswith(".measure") and ("__clk__" in line or "__reset_b__" in line):
+            name = line.split()[2].lower()
+            if name.endswith("clk__rise_delay"):
+                figures[name] = clock_rise
+            elif name.endswith("clk__fall_delay"):
+                figures[name] = clock_fall
+            else:
+                figures[name] = reset_fall
+    return figures
+
+
+def test_flop_becomes_a_d_dff_with_its_measured_delays():
+    plan = flop_plan()
+    delays = phase_gates.gate_delays(plan, flop_figures(plan))
+    assert delays["u_acq"] == (300e-12, 250e-12, 150e-12)
+    lines = phase_gates.gate_netlist(plan, delays, KIT, "gates").splitlines()
+    # The reset fall is the shorter, so it sets the shared fall delay and the
+    # clock adds the rest; rise and fall from the clock keep their own sums.
+    model = next(line for line in lines if line.startswith(".model g_u_acq"))
+    values = dict(item.split("=") for item in model[model.index("(") + 1:-1].split())
+    clock, rise, fall, reset = (float(values[key]) for key in ("clk_delay", "rise_delay", "fall_delay", "reset_delay"))
+    assert clock + rise == pytest.approx(300e-12)
+    assert clock + fall == pytest.approx(250e-12)
+    assert reset + fall == pytest.approx(150e-12)
+    # active-low reset inverted into d_dff's active-high one; the carrier enters through a bridge
+    assert "au_acq en car_buf NULL ~count_n acq NULL g_u_acq" in lines
+    assert "ain_car [car] [d_car] phase_in" in lines
+    assert "au_car d_car car_buf g_u_car" in lines
+
+
+def test_flop_delay_deck_clocks_resets_and_measures():
+    deck = phase_gates.delay_deck(flop_plan(), KIT, 1.8)
+    assert ".measure tran u_acq__clk__rise_delay trig v(f_u_acq_clk) val=0.9 rise=1 targ v(f_u_acq_out) val=0.9 rise=1" in deck
+    assert ".measure tran u_acq__clk__fall_delay trig v(f_u_acq_clk) val=0.9 rise=2 targ v(f_u_acq_out) val=0.9 fall=1" in deck
+    assert ".measure tran u_acq__reset_b__fall_delay trig v(f_u_acq_rb) val=0.9 fall=1 targ v(f_u_acq_out) val=0.9 fall=2" in deck
+    # its readers as its load
+    assert "Xf_u_acq_load0 f_u_acq_out VSS VSS VSS VDD VDD f_u_acq_load0_X_open sky130_fd_sc_hd__and2_1" in deck
+
+
+def test_missing_flop_delay_fails():
+    plan = flop_plan()
+    figures = flop_figures(plan)
+    del figures["u_acq__reset_b__fall_delay"]
+    with pytest.raises(phase_gates.PhaseGateError, match="u_acq__reset_b__fall_delay"):
+        phase_gates.gate_delays(plan, figures)
+
+
+def test_only_the_named_outputs_stay_transistors():
+    plan = flop_plan(analog_outputs=("s",))
+    cells = {cell["name"]: cell["digital"] for cell in plan["cells"]}
+    assert cells["u_s"] is False and cells["u_t"] is True
+    with pytest.raises(phase_gates.PhaseGateError, match="not output ports"):
+        flop_plan(analog_outputs=("car",))
+
+
+def test_one_delay_a_gate_and_one_for_the_flops_of_a_clock():
+    plan = small_plan()
+    single = phase_gates.single_delays(plan, phase_gates.gate_delays(plan, measured(plan)))
+    assert single["u_go"] == pytest.approx((150e-12, 150e-12))
+    plan = flop_plan()
+    delays = phase_gates.gate_delays(plan, flop_figures(plan))
+    delays["u_extra"] = (500e-12, 300e-12, 250e-12)
+    plan["cells"].append(dict(next(cell for cell in plan["cells"] if cell["name"] == "u_acq"), name="u_extra"))
+    single = phase_gates.single_delays(plan, delays)
+    # the mean of both flops' rises and falls, and of their resets
+    assert single["u_acq"] == single["u_extra"] == pytest.approx((337.5e-12, 337.5e-12, 200e-12))
+    model = next(line for line in phase_gates.gate_netlist(plan, single, KIT, "gates").splitlines()
+                 if line.startswith(".model g_u_acq"))
+    values = dict(item.split("=") for item in model[model.index("(") + 1:-1].split())
+    assert float(values["clk_delay"]) + float(values["rise_delay"]) == pytest.approx(337.5e-12)
+    assert float(values["clk_delay"]) + float(values["fall_delay"]) == pytest.approx(337.5e-12)

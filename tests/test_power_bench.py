@@ -38,6 +38,28 @@ def test_burst_runs_stop_at_done(run):
     assert "stop when" not in power_bench.control(1.8, run, sleep=True)
 
 
+def test_carrier_share_spreads_the_pair_over_the_burst():
+    extra, share = power_bench.carrier_share(9e-12, 2e-12, 50e-6, pair=4e-6)
+    assert extra == pytest.approx(1.75e-6)
+    assert share == pytest.approx(1.75e-6 * 46 / 50)
+    with pytest.raises(bench_run.BenchError, match="drew"):
+        power_bench.carrier_share(2e-12, 9e-12, 50e-6, pair=4e-6)
+    with pytest.raises(bench_run.BenchError, match="no longer"):
+        power_bench.carrier_share(9e-12, 2e-12, 3e-6, pair=4e-6)
+
+
+def test_carrier_runs_whole_periods_inside_its_pair_alone():
+    line = power_bench.carrier_source(1.8, on=10e-6, span=1e-6, period=100e-9, edge=2e-9)
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert levels.count(1.8) == 20
+    assert min(time for time, level in zip(times, levels) if level > 0) == pytest.approx(10.002e-6)
+    assert max(times) == pytest.approx(10.952e-6)
+    assert "vcar car_s 0 0" in power_bench.control(1.8, "logic", sleep=True)
+    assert "q_carrier" in power_bench.control(1.8, "logic") and "vcar" not in power_bench.control(1.8)
+
+
 def test_clk_edges_count_both_ways_from_the_first_rise():
     assert power_bench.clk_edge(0.5e-6) == 0
     assert power_bench.clk_edge(1.0015e-6) == 1
@@ -70,7 +92,8 @@ def run_power_bench(tmp_path, answers, args=()):
 
 def test_power_bench_fails_when_the_runs_end_on_different_edges(tmp_path):
     answers = {"power_burst": "t_done = 7.00035e-05\ni_front = 3.1e-06",
-               "power_logic": "t_done = 5.00015e-05\ni_logic = 0.4e-06", "phase": "measures=1e-10"}
+               "power_logic": "t_done = 5.00015e-05\ni_logic = 0.4e-06\nq_carrier = 9e-12\nq_reference = 2e-12",
+               "phase": "measures=1e-10"}
     result = run_power_bench(tmp_path, answers)
     assert result.returncode == 1
     assert "CLK edge 50" in result.stderr
@@ -78,9 +101,13 @@ def test_power_bench_fails_when_the_runs_end_on_different_edges(tmp_path):
 
 
 def test_power_bench_passes_the_clock_to_both_decks(tmp_path):
-    reply = "t_done = 7.00035e-05\ni_front = 3.1e-06\ni_logic = 0.4e-06"
+    reply = "t_done = 7.00035e-05\ni_front = 3.1e-06\ni_logic = 0.4e-06\nq_carrier = 9e-12\nq_reference = 2e-12"
     result = run_power_bench(tmp_path, {"power_burst": reply, "power_logic": reply, "phase": "measures=1e-10"})
     assert result.returncode == 0, result.stderr
+    # 1.75 uA more over the carrier's pair, spread over the burst
+    assert "logic_carrier_ua = 1.75" in result.stdout
+    burst = 70.0035 - 12
+    assert f"active_current_ua = {3.1 + 0.4 + 1.75 * (burst - 4) / burst:.6g}" in result.stdout
     for deck in ["front.sp", "logic.sp"]:
         lines = (tmp_path / deck).read_text().splitlines()
         assert ".param clk_delay=1e-06" in lines

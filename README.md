@@ -4,12 +4,17 @@ gistank-tuner is a SKY130 hard macro for a 13.56 MHz inductive power receiver.
 A passive cross-coupled rectifier feeds a battery-less microcontroller from the
 receive tank, and after each wake-up a successive-approximation search retunes
 the tank with a 6-bit differential capacitor bank, then holds the code while
-the macro sleeps. For each bit, MSB first, we sample the tank swing at the trial
-code and at the trial code minus one on two hold capacitors and keep the bit
-when the trial swing is not smaller. The search itself takes 12 cycles of
-the 500 kHz bench clock. DONE rises 49 to 51 us after PD is released (24.5
-to 25.5 clock cycles, by where in a cycle the release falls): two cycles of
-synchroniser, a warm-up of ten cycles, the twelve search cycles and half a
+the macro sleeps. For each bit, MSB first, we sample the tank swing at the
+trial code and at the trial code minus one on two hold capacitors and keep the
+bit when the trial swing is not smaller. Each sample is counted in carrier
+periods: a slicer on the detector's dummy divider clocks a counter in the phase
+gating, P's reset ends on the first carrier edge after CLK falls, and the
+sample switch opens eleven carrier periods later, so both samples of a pair see
+the same crests and are isolated at the same carrier phase, which the 500 kHz
+clock, unrelated to the field, cannot give them. The search itself takes 12
+cycles of the 500 kHz bench clock. DONE rises 49 to 51 us after PD is released
+(24.5 to 25.5 clock cycles, by where in a cycle the release falls): two cycles
+of synchroniser, a warm-up of ten cycles, the twelve search cycles and half a
 cycle for the final write.
 
 ```
@@ -19,10 +24,10 @@ cycle for the final write.
         |  6.36 uH  |           |               |                 |
         |  3.27 k   |  cap_bank |  rectifier    |  1/4 divider    |
      LB o-----------+-----------+---------------+--> peak_detector ---> comparator
-                        ^  (VRECT or VDD pump)  |       ^  (P, CA, CB)        |
+                        ^  (VRECT or VDD pump)  |       ^  (P, CA, CB)  |     |
                         |                       +--> VRECT (200 pF, 10 uA)    |
-                        |                         ^ RECT_HOLD     ^           |
-                    CODE[5:0] <------ tuner_logic -+--------------+-- CMP_CLK, RESULT, READY
+                        |                         ^ RECT_HOLD     ^     CAR   |
+                    CODE[5:0] <------ tuner_logic -+--------------+-----+---- CMP_CLK, RESULT, READY
                                       ^   ^   ^   |
                                      PD  CLK POR  DONE        bias (with POR) --> peak_detector
 ```
