@@ -19,10 +19,10 @@ then holds the code through power-down until the next release.
            |  6.36 uH  |           |               |                 |
            |  3.27 k   |  cap_bank |  rectifier    |  1/4 divider    |
         LB o-----------+-----------+---------------+--> peak_detector ---> comparator
-                           ^  (VRECT or VDD pump)  |       ^  (P, CA, CB)        |
+                           ^  (VRECT or VDD pump)  |       ^  (P, CA, CB)  |     |
                            |                       +--> VRECT (200 pF, 10 uA)    |
-                           |                         ^ RECT_HOLD     ^           |
-                       CODE[5:0] <------ tuner_logic -+--------------+-- CMP_CLK, RESULT, READY
+                           |                         ^ RECT_HOLD     ^     CAR   |
+                       CODE[5:0] <------ tuner_logic -+--------------+-----+---- CMP_CLK, RESULT, READY
                                          ^   ^   ^   |
                                         PD  CLK POR  DONE        bias (with POR) --> peak_detector
 
@@ -97,7 +97,7 @@ the search still ends after its twelve cycles.
 Results
 -------
 
-The table comes from `.ci/run` on a clean clone of commit 525b422, which
+The table comes from `.ci/run` on a clean clone of commit 716619e, which
 ran every bench at tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and
 capacitors) and ff (1.98 V, 85 C, low resistors and capacitors). Values
 with three entries are at 0, 5 and 10 pF of tank offset. The margin is to
@@ -106,17 +106,22 @@ the limit at the worst corner and offset; a negative margin is a miss.
 the bank's drawn array extracted (capacitance only), the model, the RTL or
 the routed layout of the logic. signoff itself labels every figure of this
 configuration "schematic". The power-down current does not converge with
-the simulator's step (0.402 uA in that run at the sleep bench's 50 ns
-step, 0.477 uA at 1 ns), so its rows give the highest reading.
+the simulator's step (0.429 uA in that run at the sleep bench's 50 ns
+step, 0.477 uA at 1 ns on the logic of 689ed9c), so its rows give the
+highest reading. The offset rows are judged at each of eight carrier phases
+of the sampling edges an eighth of a period apart: offset_tank at the first,
+offset_tank_edge1 to 7 at the others.
 
 .. include:: results.rst
 
 Four rows are open. The tuned swing (swing_error) and the bank's supplies
 (supply_settled) follow the bank's switch-node bias, which still moves 30 us
-after DONE, and the startup rows read no figure because the detector's held
-value moves with the carrier phase of the sampling edge. The design notes
-give the analysis and the attempts, and the plan's redesign of the bank's
-bias and of the detector's acquisition follows. model_fine_sweep and the
+after DONE, and for the same cause the startup rows read no figure at tt
+and ss: the held value no longer moves with the carrier phase, and at ff
+it settles 11.0 us after PD release, but at tt and ss it still drifts by
+about 0.5 mV over the last three periods of the 40 us hold as the tank
+settles. The design notes give the analysis and the attempts, and the
+plan's redesign of the bank's bias follows. model_fine_sweep and the
 power-down stretch are stretch rows.
 
 Model
@@ -134,18 +139,18 @@ Parameter                                    tt             ss             ff   
 ===========================================  =============  =============  =============  ==============================
 loop open-circuit peak                       0.7565 V       0.7565 V       0.7565 V       bench loop and coil, AC
 loop impedance                               89.4 + j526.7  89.4 + j526.7  89.4 + j526.7  bench loop and coil, AC
-bank at code 0 and 63 (pF)                   4.945, 30.188  5.343, 33.688  4.568, 26.887  extracted array, driver, AC
+bank at code 0 and 63 (pF)                   4.945, 30.188  5.342, 33.688  4.568, 26.887  extracted array, driver, AC
 bank LSB                                     400.7 fF       449.9 fF       354.3 fF       extracted array, driver, AC
-rest of the front end, rectifier feeding     0.285 pF,      0.289 pF,      0.302 pF,      schematic, 4.0 V drive
-                                             32.1 uS        28.5 uS        48.0 uS
-rest of the front end, rectifier held        0.376 pF,      0.364 pF,      0.386 pF,      schematic, 4.0 V drive
-                                             25.8 uS        20.4 uS        39.1 uS
-loaded Q at the final code, 5 pF             5.02           5.06           4.85           from the rows above
-divider gain                                 0.1382         0.1384         0.1367         schematic, large signal
-held value per volt of tank peak             0.1216         0.1231         0.1183         schematic, large signal
-comparator decision offset                   -0.020 mV      +0.020 mV      -0.020 mV      schematic, comparator alone
-comparator READY after the strobe            7.64 ns        10.50 ns       6.54 ns        schematic, comparator alone
-offset bound of the fine sweep               7.30 mV        7.39 mV        7.10 mV        offset rows' limits
+rest of the front end, rectifier feeding     0.281 pF,      0.283 pF,      0.329 pF,      schematic, 4.0 V drive
+                                             30.9 uS        26.8 uS        47.3 uS
+rest of the front end, rectifier held        0.372 pF,      0.347 pF,      0.399 pF,      schematic, 4.0 V drive
+                                             23.9 uS        19.5 uS        39.4 uS
+loaded Q at the final code, 5 pF             5.04           5.08           4.95           from the rows above
+divider gain                                 0.1382         0.1380         0.1370         schematic, large signal
+held value per volt of tank peak             0.1216         0.1234         0.1181         schematic, large signal
+comparator decision offset                   -0.020 mV      -0.020 mV      -0.020 mV      schematic, comparator alone
+comparator READY after the strobe            7.65 ns        10.54 ns       6.53 ns        schematic, comparator alone
+offset bound of the fine sweep               7.29 mV        7.40 mV        7.09 mV        offset rows' limits
 ===========================================  =============  =============  =============  ==============================
 
 (tune runs at 5 pF of the same CI run; the loop's figures do not depend on
@@ -157,8 +162,9 @@ largest comparator offset, referred to the hold capacitors, of a part that
 meets both offset rows (15 mV at the detector input and 60 mV at the tank).
 
 Against the transistor bursts of the same run the model lands on the same
-final code at eight of nine points and one code above at tt with no offset;
-its tuned swing lies within 3.9 % of theirs. Over the fine sweep (0 to
+final code at five of nine points and one code below it at ss with no
+offset and at ff at every offset, where it lands on the swept best code;
+its tuned swing lies within 4.4 % of theirs. Over the fine sweep (0 to
 12 pF in 0.1 pF steps, comparator offset at minus and plus the bound), its
 final code ends within 2 LSB of its own best code in these many searches
 (`make fine-sweep` on the same run, which also lists each miss):
@@ -166,20 +172,20 @@ final code ends within 2 LSB of its own best code in these many searches
 ======  ==============  ===========  =========
 corner  within 2 LSB    worst (LSB)  bound
 ======  ==============  ===========  =========
-tt      198 of 242      3            7.30 mV
-ss      242 of 242      2            7.39 mV
-ff      6 of 242        4            7.10 mV
+tt      200 of 242      3            7.29 mV
+ss      242 of 242      2            7.40 mV
+ff      5 of 242        4            7.09 mV
 ======  ==============  ===========  =========
 
 At ff the loaded Q is lowest and the swing flattest near its peak, so an
 offset of 7.1 mV at the hold capacitors moves the decision by three or four
-codes. The offset rows' measured spread (-52.6 and +47.0 mV at the tank, 3
-sigma) is inside the bound.
+codes. The offset rows' measured spread (-48.9 and +39.3 mV at the tank, 3
+sigma, and at worst -49.2 mV at the other phases) is inside the bound.
 
 Plots
 -----
 
-All from the tune runs of the CI run of 525b422, by ``make
+All from the tune runs of the CI run of 716619e, by ``make
 datasheet-plots``.
 
 .. figure:: swing.png

@@ -107,9 +107,12 @@ Phase-dependent held value (DR2)
    (R4-9), and the closed sample switch opens eleven edges (811 ns) later,
    before the next rising edge. Both samples of a pair then see the same
    eleven crests from the same phase and are isolated at the same phase.
-   The held difference at equal swings spreads 0.067, 0.128 and 0.117 mV
+   The held difference at equal swings spreads 0.065, 0.109 and 0.129 mV
    over eight phases an eighth of a period apart (decision deck, tt, ss and
-   ff, the phase cells as transistors), against 0.5 mV.
+   ff, the phase cells as transistors, CI run of 716619e), against 0.5 mV,
+   and the offset rows read -48.9 to +39.3 mV at the tank at the first
+   phase and at worst -49.2 mV at the others (3 sigma of 30 samples, tt),
+   against -71.6 mV at the worst phase before.
 
 Carrier slicer
    A single NMOS or PMOS stage with a current-source load on MIDB was too
@@ -840,6 +843,14 @@ Startup rows out of reach (open)
    detector with a 1 us acquisition cannot give (a feedback peak
    detector or about 5 us of acquisition, as in the note on DR2), and a
    TAP that does not move when the pump starts.
+
+   With the acquisition counted in carrier periods the phase beat is gone:
+   from the fourth sample after release the held value moves smoothly, and
+   the deck reads 11.0 us at ff (bias 7.8 us). At tt and ss it still
+   drifts -0.59 and +0.48 mV over the last three periods of the hold,
+   against the deck's 0.2 mV, as the tank settles, so those corners still
+   print no settle_us (CI run of 716619e). What is left is the TAP of the
+   bank's bias (tap_settling).
 
 Crossings and wake-up
 ---------------------

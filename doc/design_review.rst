@@ -39,7 +39,7 @@ each was made).
        sample capacitor connected.
      - held_phase_spread (decision deck, eight carrier phases an eighth of
        a period apart, every corner), under 0.5 mV; offset_tank_edge1 to 7
-     - Fixed with R4-6: the held difference at equal swings spreads 0.065 mV over the eight phases at tt (decision deck, `signoff sim`), against 4.06 mV over four phases before; the figures at every corner are in the README.
+     - Fixed with R4-6: the held difference at equal swings spreads 0.065, 0.109 and 0.129 mV over the eight phases at tt, ss and ff (decision deck, CI run of 716619e), against 4.06 mV over four phases before.
    * - DR3
      - The divider passes no DC, so the gain from tank crest to follower gate
        is 0.17, not 0.25, and the offset budget at the detector input is
@@ -162,7 +162,7 @@ each was made).
      - medium
      - Final values from a 40 us hold and a crossing on the waveform.
      - settle_slow, bias_startup; a bias cell slowed by 7 pF on VBN
-     - Fixed in the bench: the startup deck holds the code for 40 us after PD release and reads the last exit from 1 mV (held value) and 1 % (bias current) on the waveform; the slowed bias cell reads 26 us where the old deck read 21 us. With the carrier-counted acquisition (R4-6) the sawtooth of R3-9 is gone and the deck reads 11.0 us at ff, but at tt and ss the held value still moves -0.59 and +0.48 mV over the last three periods as the tank settles (TAP), so it prints no settle_us there and both rows stay open (`signoff sim`, startup deck). Three attempts (TAP fed from VRECT, a faster detector with a droop filter, a longer sleep before release; design notes) did not close them, and both stay in the open items with the analysis.
+     - Fixed in the bench: the startup deck holds the code for 40 us after PD release and reads the last exit from 1 mV (held value) and 1 % (bias current) on the waveform; the slowed bias cell reads 26 us where the old deck read 21 us. With the carrier-counted acquisition (R4-6) the sawtooth of R3-9 is gone and the deck reads 11.0 us at ff, but at tt and ss the held value still moves -0.59 and +0.48 mV over the last three periods as the tank settles (TAP), so it prints no settle_us there and both rows stay open (CI run of 716619e). Three attempts (TAP fed from VRECT, a faster detector with a droop filter, a longer sleep before release; design notes) did not close them, and both stay in the open items with the analysis.
    * - R3-7
      - The offset deck isolates the comparator's inputs after the strobe.
      - medium
@@ -181,7 +181,7 @@ each was made).
      - medium
      - Larger pull-down with an RC filter.
      - detector deck at four phases; startup deck
-     - Fixed with R4-6, the carrier-counted acquisition, after six variants of the pull-down and a droop filter had left 2.9 to 6.0 mV (design notes). The startup deck's held value no longer beats with the clock: from the fourth sample after PD release it moves by under 0.6 mV a period at tt, ss and ff, and only as the tank settles (`signoff sim`, startup deck).
+     - Fixed with R4-6, the carrier-counted acquisition, after six variants of the pull-down and a droop filter had left 2.9 to 6.0 mV (design notes). The startup deck's held value no longer beats with the clock: from the fourth sample after PD release it drifts smoothly as the tank settles, by at most 1.5 mV a period at ss and 0.5 mV at tt, and at ff it settles in 11.0 us (CI run of 716619e).
    * - R3-10
      - DONE on the twelfth rising edge would cut the bit-0 strobe.
      - high
@@ -365,4 +365,4 @@ each was made).
      - high
      - Carrier-counted acquisition (R4-6).
      - offset_tank_edge1 to 7
-     - Fixed: worst phase -47.2 mV (offset deck, 30 samples, tt).
+     - Fixed: worst phase -49.2 mV (CI run of 716619e).

@@ -38,46 +38,50 @@ The bank's capacitor array is drawn (`layout/cap_array.tcl`, picture in
 `doc/cap_array.png`) and every bench of the macro simulates its extraction
 (capacitance only) beside the schematics of the other blocks, the bank's
 driver among them. The figures below come from `.ci/run` on a clean clone
-of commit 525b422 (HOME empty, plain PATH, nothing else running): 135 unit
+of commit 716619e (HOME empty, plain PATH, nothing else running): 156 unit
 tests passed, signoff/cap_array.toml ended in SIGNOFF PASS and
-signoff/gistank_tuner.toml in SIGNOFF OPEN, after 18.3 minutes of wall time
-and 89.0 CPU minutes on 8 cores. A second clean-clone run, of 36e19c8
-(one Icarus runner shared by the logic bench and the model part), gave
-the same value in every row in 18.1 minutes and 89.5 CPU minutes. Values
-with three entries are at 0, 5 and 10 pF of tank offset. Margins are to the limit at the worst corner and
+signoff/gistank_tuner.toml in SIGNOFF OPEN, after 31.9 minutes of wall time
+and 192.8 CPU minutes on 8 cores. Values with three entries are at 0, 5 and
+10 pF of tank offset. Margins are to the limit at the worst corner and
 offset; a negative margin is a miss. The power-down rows give the highest
-reading of our own runs: the sleep bench read 0.402 uA in that CI run at
-its 50 ns step and 0.477 uA at a 1 ns step, and its figure does not
-converge with the step (design notes). The datasheet (`doc/datasheet.rst`)
-gives the same run's table with the source of each row.
+reading of our own runs: the sleep bench read 0.429 uA in that CI run at
+its 50 ns step, and 0.477 uA at a 1 ns step on the logic of 689ed9c (not
+run at 1 ns on this logic), and its figure does not converge with the step
+(design notes). The offset
+rows are judged at each of eight carrier phases an eighth of a period
+apart: offset_tank at the first, offset_tank_edge1 to 7 at the others. The
+datasheet (`doc/datasheet.rst`) gives the same run's table with the source
+of each row.
 
 | Row | Limit | tt | ss | ff | Margin | State |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 1, 0, 0 | | | 1 LSB | met |
-| code_error | at most 2 LSB | 1, 0, 0 | 0, 0, 0 | 0, 0, 0 | 1 LSB | met |
+| function_tt | at most 2 LSB | 0, 0, 0 | | | 2 LSB | met |
+| code_error | at most 2 LSB | 0, 0, 0 | 1, 0, 0 | 1, 1, 1 | 1 LSB | met |
 | done_cycles | at most 12 | 12, 12, 12 | 12, 12, 12 | 12, 12, 12 | 0 | met |
-| swing_error | at most 3 % | 2.16, 4.07, 2.67 | 2.23, 3.40, 4.32 | 1.37, 2.86, 3.80 | -1.32 % | open |
+| swing_error | at most 3 % | 2.64, 4.16, 4.63 | 2.06, 3.64, 4.30 | 1.37, 2.86, 3.88 | -1.63 % | open |
 | best_code_range | 8 to 58 | 41, 28, 16 | 35, 24, 13 | 47, 33, 19 | 5 codes | met |
-| active_current | at most 10 uA | 3.44 | | | 6.56 uA | met |
+| active_current | at most 10 uA | 6.17 | | | 3.83 uA | met |
 | powerdown_current | at most 1 uA | | | up to 0.477 (does not converge with the step) | 0.523 uA | met |
 | powerdown_current_stretch | at most 0.2 uA | | | up to 0.477 (does not converge with the step) | -0.277 uA | stretch, missed |
-| settle_slow | at most 20 us | | none (bias 9.7 us, held value still moving) | | | open |
-| bias_startup | at most 20 us | none (bias 7.3 us) | none (bias 9.7 us) | none (bias 10.5 us) | | open |
-| offset_detector | 3 sigma within 15 mV | -8.60, +7.69 (30 samples) | | | 6.4 mV | met |
-| offset_tank | 3 sigma within 60 mV | -52.6, +47.0 (30 samples) | | | 7.4 mV | met |
+| settle_slow | at most 20 us | | none (bias 10.3 us, held value still moving 0.48 mV) | | | open |
+| bias_startup | at most 20 us | none (bias 8.3 us, held value still moving -0.59 mV) | none (bias 10.3 us) | 11.0 | | open |
+| offset_detector | 3 sigma within 15 mV | -7.96, +6.40 (30 samples) | | | 7.0 mV | met |
+| offset_tank | 3 sigma within 60 mV | -48.9, +39.3 (30 samples) | | | 11.2 mV | met |
+| offset_tank_edge1 to 7 (ours) | 3 sigma within 60 mV, each | worst -49.2, +39.6 (30 samples, edge 5 and 7) | | | 10.9 mV | met |
 | bank_dnl | at most 0.5 LSB | 0.173 | 0.168 | 0.176 | 0.324 LSB | met (extracted array, driver schematic) |
 | bank_monotonic | 1 | 1 | 1 | 1 | | met |
-| model_code | at most 1 LSB | 1, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | met (model against transistors) |
-| model_swing | at most 5 % | 2.34, 3.41, 2.44 | 2.46, 3.25, 3.90 | 1.32, 0.06, 1.34 | 1.10 % | met (model against transistors) |
+| model_code | at most 1 LSB | 0, 0, 0 | 1, 0, 0 | 1, 1, 1 | 0 | met (model against transistors) |
+| model_swing | at most 5 % | 3.24, 3.84, 4.33 | 2.81, 3.88, 4.10 | 0.16, 0.25, 1.59 | 0.67 % | met (model against transistors) |
 | model_fine_sweep | at most 2 LSB | 3 | 2 | 4 | -2 LSB | stretch, missed (model) |
 | logic_bench | 0 failures | 0 | | | 0 | met (RTL around the model) |
 | logic_reset | 0 unknown outputs | 0 | | | 0 | met (Icarus) |
-| flow_setup | at least 0 ns | 2.921 (worst of slow and fast) | | | 2.921 ns | met (routed logic) |
-| flow_hold | at least 0 ns | 0.059 (worst of slow and fast) | | | 0.059 ns | met (routed logic) |
+| flow_setup | at least 0 ns | 1.670 (worst of slow and fast) | | | 1.670 ns | met (routed logic) |
+| flow_hold | at least 0 ns | 0.087 (worst of slow and fast) | | | 0.087 ns | met (routed logic) |
 | flow_violations | at most 0 | 0 | | | 0 | met (routed logic) |
 | rect_hold_leak (ours) | at most 1 uA | 0.0036 | 0.0031 | 0.0066 | 0.993 uA | met |
-| supply_settled (ours) | at most 10 mV | 10.32, 3.78, 22.40 | 1.76, 1.51, 3.79 | 1.08, 0.59, 0.54 | -12.40 mV | open |
-| decision_error (ours) | within 2 mV | -0.76 | -1.45 | +0.41 | 0.55 mV | met |
+| supply_settled (ours) | at most 10 mV | 2.77, 1.67, 10.28 | 1.93, 1.42, 3.71 | 0.61, 0.38, 0.27 | -0.28 mV | open |
+| decision_error (ours) | within 2 mV | -0.058 | -0.058 | +0.058 | 1.94 mV | met |
+| held_phase_spread (ours) | at most 0.5 mV | 0.065 | 0.109 | 0.129 | 0.371 mV | met |
 
 The array's own configuration, `signoff run signoff/cap_array.toml`, ends in
 SIGNOFF PASS in the same run: DRC in the kit's KLayout deck and Magic's full
@@ -101,12 +105,11 @@ model its capacitance table, whose codes from 32 up fall by 11.3 pF at tt),
 bit-3 unit of each half 14 um square (array_dnl 0.683 to 0.696 LSB).
 
 The search lands within 1 LSB of the swept best code at every corner and
-offset, and the rows met are those met in the CI run of 1d88f4a, with the
-same final code at every corner and offset. The best code at ff with no
-offset moved from 48 to 47: the window reads the two codes 0.12 % apart,
-and the solver change that made the tune bench faster flips them (design
-notes, "Cost of a tune run against the last landed bench"); the code error
-there fell from 1 to 0.
+offset: on it at tt, one code above at ss with no offset and at ff at every
+offset, where the reference window reads the final and the best code 0.02
+to 0.19 % apart. In the CI run of 525b422, before the acquisition was
+counted in carrier periods, the code error at ff was 0 at every offset
+and at tt 1 with no offset.
 
 The real-number model (`model/`) runs inside every tune run: after the
 burst the bench simulates the blocks at the run's corner (the reader loop
@@ -114,59 +117,67 @@ and coil as seen from the coil, the bank at every code, the rest of the
 front end driven by a 4.0 V and a 3.6 V sine, the comparator alone), runs
 the model with the same search RTL in Icarus, and compares its final code
 and tuned swing with the burst's. It lands on the transistors' final code
-at eight of the nine points and one code above at tt with no offset, and
-its tuned swing lies within 3.90 % of theirs (0.06 % at ff, 5 pF). Over the fine sweep of
-0 to 12 pF with the comparator's offset at the bound that the offset rows
-allow (about 7.3 mV at the hold capacitors), it ends within 2 LSB of its
-own best code at every offset at ss, but up to 3 LSB off at tt and 4 at
-ff; that row is a stretch row (`make fine-sweep` lists every miss).
+at five of the nine points and one code below it at ss with no offset and
+at ff at every offset, where it lands on the swept best code, and its tuned
+swing lies within 4.33 % of theirs (0.16 % at ff, no offset). Over the
+fine sweep of 0 to 12 pF with the comparator's offset at the bound that the
+offset rows allow (about 7.3 mV at the hold capacitors), it ends within
+2 LSB of its own best code at every offset at ss, but up to 3 LSB off at tt
+and 4 at ff; that row is a stretch row (`make fine-sweep` lists every
+miss).
 
-Three rows are open. The tuned swing and the bank's supplies follow TAP,
+Four rows are open. The tuned swing and the bank's supplies follow TAP,
 the switch-node bias, which is still moving 30 us after DONE: with TAP near
 VSUP/3 the off switch nodes' crests reach -0.45 V and their junctions
 conduct, so the swing moves by about 0.8 V for each volt of TAP, and the
 reference front end, whose tank starts from rest, lets its TAP rise. The
 design notes give the analysis and four attempts, and the plan's redesign
 of the bank's bias (design review R4-5 and R4-10) follows the model. The
-startup rows read no figure: the bias settles within 7.3 to 10.5 us, but
-the detector's held value still moves by 2.4 to 3.8 mV at the end of a
-40 us hold, against the plan's 1 mV band, because it moves 3.7 mV with the
-carrier phase of the sampling edge (R4-6, after the model). Three attempts
-did not close them; the design notes give the figures.
+startup rows read no figure at tt and ss for the same cause: with the
+acquisition counted in carrier periods the held value no longer moves with
+the carrier phase, and at ff it settles 11.0 us after PD release, but at
+tt and ss it still drifts by about 0.5 mV over the last three periods of
+the 40 us hold as the tank settles. Three attempts did not close them; the
+design notes give the figures.
 
 ## Cost of CI
 
 The plan budgets CI at about 220 CPU minutes with the model, the logic
 bench and the flow, so that a 2-core machine still finishes inside CI's
-120 minutes. The table gives each bench's cost in the CI run of 525b422,
-eight runs at a time with one thread each: for the command benches their
-own count of their simulators' CPU time (`cpu_s`), for the plain decks the
-wall time of each run, which on a full machine is close to its CPU time.
+120 minutes. The table gives each bench's cost in the CI runs of 525b422
+and 716619e, eight runs at a time with one thread each: for the command
+benches their own count of their simulators' CPU time (`cpu_s`), for the
+plain decks the wall time of each run, which on a full machine is close to
+its CPU time.
 
-| Bench | Runs | CI run of the corners work | CI run of 1d88f4a | CI run of 525b422, a run | Budget a run | 525b422, total |
-|---|---|---|---|---|---|---|
-| tune (burst, window and model part) | 9 | 22 to 65 min | 4.0 to 8.1 min | 3.8 to 4.7 min | 9 + 2 | 37.5 min |
-| power | 1 | 21 and 18 min, side by side | 10.0 min | 11.7 min | 20 | 11.7 min |
-| sleep | 1 | 18 and 4 min | 1.9 min | 2.2 min | 6 | 2.2 min |
-| startup | 3 | 12 to 18 min | 1.7 to 2.9 min | 1.9 to 3.0 min | 4 | 7.5 min |
-| offset | 30 | 2 to 3 min | 0.2 to 0.9 min | 0.2 to 1.0 min | 1.2 | 16.0 min |
-| decision | 3 | 6 to 9.5 min | 1.0 min | 1.0 to 1.1 min | 3 | 3.2 min |
-| bank, rectifier | 3 + 3 | under 1 min | 0.7, 0.1 min | 0.7, 0.1 min | | 2.3 min |
-| logic | 1 | | | 3 s | 1 | 0.1 min |
-| flow | 1 | | | 1.8 min of wall time (2.2 CPU min on up to 2 cores, one run by hand) | 10 | 2.2 min |
-| faults (three, each row at every corner) | | | | 95 s in all | 12 | 1.6 min |
-| cap_array.toml (DRC, LVS, extraction, rows, fault) | 1 | 2 min | 70 s | 67 s (its report's step times) | 5 | 1.1 min |
-| Whole `.ci/run` | | 86 min wall, 559 CPU min | 15.8 min wall, 92.7 CPU min | 18.3 min wall, 89.0 CPU min | 220 CPU min | |
+| Bench | Runs | CI run of 525b422, a run | CI run of 716619e, a run | Budget a run | 716619e, total |
+|---|---|---|---|---|---|
+| tune (burst, window and model part) | 9 | 3.8 to 4.7 min | 6.1 to 9.0 min | 9 + 2 | 64.6 min |
+| power | 1 | 11.7 min | 18.8 min | 20 | 18.8 min |
+| sleep | 1 | 2.2 min | 4.4 min | 6 | 4.4 min |
+| startup | 3 | 1.9 to 3.0 min | 3.9 to 6.3 min | 4 | 14.6 min |
+| offset | 30 | 0.2 to 1.0 min | 1.1 to 3.2 min | 1.2 | 52.4 min |
+| decision | 3 | 1.0 to 1.1 min | 8.7 to 9.1 min | 3 | 26.7 min |
+| bank, rectifier | 3 + 3 | 0.7, 0.1 min | 0.6, 0.1 min | | 2.1 min |
+| logic | 1 | 3 s | 6 s | 1 | 0.1 min |
+| flow | 1 | 1.8 min of wall time | 1.5 min of wall time (on up to 2 cores) | 10 | about 2 min |
+| faults (three, each row at every corner) | | 95 s in all | 84 s in all | 12 | 1.4 min |
+| cap_array.toml (DRC, LVS, extraction, rows, fault) | 1 | 67 s | 72 s (its report's step times) | 5 | 1.2 min |
+| Whole `.ci/run` | | 18.3 min wall, 89.0 CPU min | 31.9 min wall, 192.8 CPU min | 220 CPU min | |
 
-CI thus meets its aims of 30 minutes and 220 CPU minutes; on two cores it
-would take about 45 minutes. The tune bench's model part adds about 15 CPU
-seconds a run (its three block decks and Icarus). The burst and window run
-at a Newton voltage tolerance of 10 uV and on ngspice's KLU solver, which
-together cut a burst's CPU by 30 % with every final code unchanged (design
-notes). Side by side on this machine, fab2bc4's tune bench and one with
-those settings (the decks of ed450bb), at tt with 5 pF and started
-together, took 12.2 and 4.05 CPU minutes: 33 %, against the aim of 40 %.
-Each time-out is at least twice the slowest run of this CI run.
+CI thus meets its aim of 220 CPU minutes; on two cores its 192.8 CPU
+minutes would take at least 97 minutes, inside CI's 120. The offset deck
+now takes each sample through nine decisions in its first run, and the
+decision deck runs the same long run with the carrier counter's cells as
+transistors, so both are over their lines of the plan's table, and the
+startup bench slightly; the tune bench, at
+6.1 to 9.0 minutes against its 11, pays for them. The offset deck runs at a
+2 ns maximum step, which moved its flip by one cell of the search's grid and
+cut a sample's CPU by a quarter (design notes). The tune bench's model part
+adds about 15 CPU seconds a run (its three block decks and Icarus). The
+burst and window run at a Newton voltage tolerance of 10 uV and on
+ngspice's KLU solver (design notes). Each time-out is at least twice the
+slowest run of the CI run of 716619e.
 
 ## Running it
 
@@ -217,33 +228,36 @@ transistor cells instead of digital gates, for the equivalence runs.
 
 ## Benches
 
-| Bench | Kind | What it runs | Figures | CPU a run (CI run of 525b422) | Time-out |
+| Bench | Kind | What it runs | Figures | CPU a run (CI run of 716619e) | Time-out |
 |---|---|---|---|---|---|
-| tune | command (`benches/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim and the phase gating as digital gates, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 3 codes around the final code (widened two codes at a time while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods, each code held until its swing is steady and for 12 us at most; burst and window at a Newton voltage tolerance of 10 uV on KLU; then the model part: block decks at the corner (reader loop and coil, bank at every code, front end under a 4.0 and a 3.6 V drive, comparator alone), and the model with the search RTL in Icarus, one burst at the bench's offset and the fine sweep of 0 to 12 pF at plus and minus the offset bound | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv, model_code_diff_lsb, model_swing_diff_pct, model_sweep_code_error_lsb, the model's parameters with their sources, and the strobe, READY and close times and held values of each decision | 3.8 to 4.7 min | 40 min |
-| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic and digital phase gates for the front end's current, then the logic alone as the kit's transistor cells for the logic's; both stop at DONE and must reach it on the same CLK edge | active_current_ua | 11.7 min | 30 min |
-| sleep | command (`benches/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 2.2 min | 15 min |
-| startup | command (`benches/startup_bench.py`) | the startup deck with digital phase gates: PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 1.9 to 3.0 min | 20 min |
-| offset | deck | tank, rectifier, bias, detector and comparator; a search over the field step between the A and B samples, each run picked from the last runs' readings, ending on the grid of a nine-run bisection; one mismatch sample a run | offset_tank_mv, offset_detector_mv, divider_gain, search_runs | 0.2 to 1.0 min a sample | 10 min |
-| decision | deck | as offset, with the sample switches, P's reset and the strobe driven by the phase cells as transistors, no mismatch | offset_detector_mv | 1.0 to 1.1 min | 15 min |
-| bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | 0.7 min | 5 min |
+| tune | command (`benches/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim and the phase gating as digital gates, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 3 codes around the final code (widened two codes at a time while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods, each code held until its swing is steady and for 12 us at most; burst and window at a Newton voltage tolerance of 10 uV on KLU; then the model part: block decks at the corner (reader loop and coil, bank at every code, front end under a 4.0 and a 3.6 V drive, comparator alone), and the model with the search RTL in Icarus, one burst at the bench's offset and the fine sweep of 0 to 12 pF at plus and minus the offset bound | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv, model_code_diff_lsb, model_swing_diff_pct, model_sweep_code_error_lsb, the model's parameters with their sources, and the strobe, READY and close times and held values of each decision | 6.1 to 9.0 min | 40 min |
+| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic and digital phase gates for the front end's current, then the logic alone as the kit's transistor cells for the logic's, with the carrier for one search pair, whose extra charge over the pair before it is spread over the burst; both stop at DONE and must reach it on the same CLK edge | active_current_ua, logic_carrier_ua | 18.8 min | 40 min |
+| sleep | command (`benches/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 4.4 min | 15 min |
+| startup | command (`benches/startup_bench.py`) | the startup deck with digital phase gates: PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 3.9 to 6.3 min | 20 min |
+| offset | deck | tank, rectifier, bias, detector and comparator, driven through the phase cells as digital gates (delays at tt, output cells as transistors), on a clock of 27.1875 carrier periods; a first run through nine decisions, whose last eight meet the carrier at every eighth of a period, then a search over the field step between the A and B samples of the second decision, each run picked from the last runs' readings, ending on the grid of a nine-run bisection; the flip at each other phase from the held differences of the first run; one mismatch sample a run, 2 ns maximum step | offset_tank_mv, offset_detector_mv, offset_tank_edge1_mv to offset_tank_edge7_mv, held_phase_spread_mv, held_gain, divider_gain, search_runs | 1.1 to 3.2 min a sample | 10 min |
+| decision | deck | as offset at a 1 ns step, with every phase cell as transistors (CAR and READY through ramped bridges), no mismatch | offset_detector_mv, held_phase_spread_mv | 8.7 to 9.1 min | 25 min |
+| bank | deck | the bank (extracted array and the driver's schematic) alone, AC at 13.56 MHz for every code, a 4 V clamped tank, and a 32 to 31 step at VRECT 1.5 V | dnl_lsb, monotonic, oxide_max_v, switch_node_min_v | 0.6 min | 5 min |
 | rectifier | deck | the rectifier on the tank, RECT_HOLD toggling at 500 kHz | hold_leak_ua, vrect_v | 5 s | 5 min |
-| flow | command (`benches/flow_bench.py`), no corners | the stock OpenROAD flow on the logic, RTL to routed GDS and KLayout DRC, then the routed logic timed in openroad at the slow and the fast corner, one at a time | setup_slack_ns, hold_slack_ns, route_violations | 1.8 min of wall time; 2.2 CPU min in one run by hand | 10 min |
-| logic | command (`benches/logic_bench.py`) | the RTL logic with the phase cells as the kit's functional models, in Icarus around the real-number model with nominal parameters that the script writes from the design's values (`benches/logic_tb.sv`): 283 self-checked bursts over the fine sweep of 0 to 12 pF, again with bit 0 decided 40 ns after the twelfth edge, PD in each half of each search cycle, CLK stopped in power-down, POR_N low in the search, after DONE and asleep, READY lost on each decision and a comparator that never decides; then the logic alone from power-on with PD high and low (`benches/logic_reset_tb.sv`) | failures, unknown_outputs | 3.0 s | 1 min |
+| flow | command (`benches/flow_bench.py`), no corners | the stock OpenROAD flow on the logic, RTL to routed GDS and KLayout DRC, then the routed logic timed in openroad at the slow and the fast corner, one at a time | setup_slack_ns, hold_slack_ns, route_violations | 1.5 min of wall time | 10 min |
+| logic | command (`benches/logic_bench.py`) | the RTL logic with the phase cells as the kit's functional models, in Icarus around the real-number model with nominal parameters that the script writes from the design's values (`benches/logic_tb.sv`): 287 self-checked bursts over the fine sweep of 0 to 12 pF, again with bit 0 decided 40 ns after the twelfth edge, PD in each half of each search cycle, CLK stopped in power-down, POR_N low in the search, after DONE and asleep, READY lost on each decision, a comparator that never decides and bursts without a carrier edge, each acquisition checked for its eleven carrier periods from the first edge after CLK falls; then the logic alone from power-on with PD high and low (`benches/logic_reset_tb.sv`) | failures, unknown_outputs | 6 s | 1 min |
 | array (cap_array.toml) | deck | the extracted array alone, gates at the driver's level for the corner, AC at 13.56 MHz for every code | dnl_lsb, monotonic, substrate_diff_ff | 9 s for three corners | 5 min |
 
 Block decks that no row reads yet: `bias.sp`, `comparator.sp` (decision
-time, READY, offset, and a 0.4 V step on C_A at READY at two common modes),
-`detector.sp` (the four-phase case of the design review) and
-`bank_release.sp` (VSUP and TAP after a burst, and the pump's wake from a
-collapsed VRECT).
+time, READY, offset, and a 0.4 V step on C_A at READY at two common modes)
+and `bank_release.sp` (VSUP and TAP after a burst, and the pump's wake from
+a collapsed VRECT).
 
-The whole-burst benches run the phase gating as ngspice digital gates
-(`benches/phase_gates.py`): at the start of each run a short deck measures
-each gate's kit cell with its own load at the run's corner, and the gate
+The whole-burst benches and the offset deck run the phase gating as ngspice
+digital gates (`benches/phase_gates.py`): at the start of each run a short
+deck measures each gate's kit cell with its own load at the run's corner
+(for the offset deck `make logic` does so once, at tt), and the gate
 netlist is written from the same Yosys output as the transistor netlist,
-with the cells that drive the analog blocks kept as transistors. The
-decision deck keeps the whole phase path as transistors at every corner,
-and its row covers the self-timed hand-over.
+with the cells that drive the analog blocks kept as transistors. Each gate
+gets one delay, the mean of its rise and fall, and the flops of one clock
+one clock-to-Q delay, because with distinct delays XSPICE lost an event of
+the carrier count (design notes). The decision deck keeps the whole phase
+path as transistors at every corner, and its rows cover the self-timed
+hand-over and the carrier count.
 
 The tune bench is a command bench because d_cosim cannot start twice in one
 ngspice process, and a stepped sweep on one transient reads the wrong swing
@@ -269,16 +283,18 @@ registers (`at_mean_arrival`, `flow/post_cts.tcl`).
 |---|---|
 | CLK | 2000 ns; uncertainty 0.25 ns for setup, 0.1 ns for hold |
 | RESULT | valid 1 to 50 ns after CLK's rising edge: the strobe comes three delay cells after it and the comparator decides tens of ns later |
-| READY | at most 5 ns to the phase gating's outputs, no hold check: the comparator's self-timed handshake |
+| CAR | 73.746 ns, the carrier; uncertainty 0.5 ns for setup, 0.1 ns for hold; from CLK within one carrier period, no hold check, since an acquisition that starts one carrier edge late is harmless |
+| READY | a clock of its own for the flop that ends the strobe; at most 5 ns from it to the phase gating's outputs, no hold check: the comparator's self-timed handshake |
 | PD, POR_N | at most 20 ns to every flop and output, no hold or removal check: their release is taken by the synchroniser |
 | outputs | settled within 100 ns of the edge that launched them, 20 fF each, and not before the registers' mean clock |
 
 A 5 % derate applies to cells and nets, early and late. The phase cells of
-`rtl/tuner_phase.sv` set the strobe and the non-overlap, so we keep them as
-written: `flow/preserve.tcl` marks the 27 cells, the nets that they drive
-and READY dont_touch, and nothing resizes, removes or buffers them. Clock
-tree synthesis needs two more steps (`flow/pre_cts.tcl`): it would build
-trees on the delay chain's nets, so it skips them, and it feeds the chain's
+`rtl/tuner_phase.sv` set the strobe, the non-overlap and the carrier count,
+so we keep them as written: `flow/preserve.tcl` marks the 47 cells, the nets
+that they drive and READY dont_touch, and nothing resizes, removes or
+buffers them. Clock tree synthesis needs two more steps
+(`flow/pre_cts.tcl`): it would build trees on the delay chain's nets, the
+buffered carrier and READY, so it skips them, and it feeds the chain's
 AND gate from a tree buffer like a register, which that cell's dont_touch
 forbids (ODB-0370), so we lift it for that step alone. The bench compares
 each phase cell's kit cell in the routed layout with the synthesised
@@ -298,19 +314,18 @@ message and no figure.
 
 | Figure | slow | fast | Worst | Where |
 |---|---|---|---|---|
-| setup_slack_ns | 2.921 | 4.429 | 2.921 | READY to RST through the phase gating, against its 5 ns |
-| hold_slack_ns | 0.376 | 0.059 | 0.059 | CMP_CLK against the registers' clock |
+| setup_slack_ns | 1.670 | 4.079 | 1.670 | READY to RST through the phase gating, against its 5 ns |
+| hold_slack_ns | 0.519 | 0.087 | 0.087 | RECT_HOLD against the registers' clock |
 | route_violations | | | 0 | 0 in routing, 0 antenna nets, 0 in KLayout's DRC |
 
-Six runs gave the same figures: the CI run of 525b422, `signoff sim
-signoff/gistank_tuner.toml flow` twice and the bench by hand three times. The worst hold is a
-clock path through the phase cells, which the flow may not change, and
-the timer takes the strobe gate's earliest input, three delay cells before
-the strobe really rises, so it is pessimistic. ORFS's own final report,
-both corners in one session, gives 2.927 and 0.057 ns. One run of the
-bench took 2.2 CPU minutes (119.9 s user and 13.7 s sys, `/usr/bin/time
-python3 benches/flow_bench.py`, the flow on 2 cores with other runs on
-the machine) and 1.8 minutes of wall time.
+The bench also prints each clock's worst slacks: CAR has 12.309 ns of setup
+and 0.787 ns of hold slack at the slow corner, and 17.088 and 0.185 ns at
+the fast one. The figures are those of the CI run of 716619e. The worst
+hold is a path through the phase cells, which the flow may not change.
+ORFS's own final report, both corners in one session, gives a worst setup
+slack of 1.68 ns. The timer warns that CLK and CAR have no common period
+(STA-1010); the constraints bound the paths from CLK to CAR by a maximum
+delay of one carrier period instead.
 
 The flow's `make lvs` fails as installed: KLayout stops reading the
 flow's own concatenated CDL with "Pin count mismatch between circuit
