@@ -41,9 +41,11 @@ driver among them. The figures below come from `.ci/run` on a clean clone
 of commit 716619e (HOME empty, plain PATH, nothing else running): 156 unit
 tests passed, signoff/cap_array.toml ended in SIGNOFF PASS and
 signoff/gistank_tuner.toml in SIGNOFF OPEN, after 31.9 minutes of wall time
-and 192.8 CPU minutes on 8 cores. Values with three entries are at 0, 5 and
-10 pF of tank offset. Margins are to the limit at the worst corner and
-offset; a negative margin is a miss. The power-down rows give the highest
+and 192.8 CPU minutes on 8 cores. A second clean-clone run, of 988d9bf
+(these documents and the power bench's time-out), gave the same value in
+every row in 35.9 minutes and 216.8 CPU minutes. Values with three
+entries are at 0, 5 and 10 pF of tank offset. Margins are to the limit at
+the worst corner and offset; a negative margin is a miss. The power-down rows give the highest
 reading of our own runs: the sleep bench read 0.429 uA in that CI run at
 its 50 ns step, and 0.477 uA at a 1 ns step on the logic of 689ed9c (not
 run at 1 ns on this logic), and its figure does not converge with the step
@@ -165,8 +167,10 @@ its CPU time.
 | cap_array.toml (DRC, LVS, extraction, rows, fault) | 1 | 67 s | 72 s (its report's step times) | 5 | 1.2 min |
 | Whole `.ci/run` | | 18.3 min wall, 89.0 CPU min | 31.9 min wall, 192.8 CPU min | 220 CPU min | |
 
-CI thus meets its aim of 220 CPU minutes; on two cores its 192.8 CPU
-minutes would take at least 97 minutes, inside CI's 120. The offset deck
+CI thus meets its aim of 220 CPU minutes, but with little to spare: the
+same CI took 216.8 CPU minutes in the second run of the same benches
+(988d9bf), the offset deck 65.7 minutes and the power bench 21.4. On two
+cores that is at least 97 to 109 minutes, inside CI's 120. The offset deck
 now takes each sample through nine decisions in its first run, and the
 decision deck runs the same long run with the carrier counter's cells as
 transistors, so both are over their lines of the plan's table, and the
@@ -177,7 +181,7 @@ cut a sample's CPU by a quarter (design notes). The tune bench's model part
 adds about 15 CPU seconds a run (its three block decks and Icarus). The
 burst and window run at a Newton voltage tolerance of 10 uV and on
 ngspice's KLU solver (design notes). Each time-out is at least twice the
-slowest run of the CI run of 716619e.
+slowest run of the CI runs of 716619e and 988d9bf.
 
 ## Running it
 
@@ -231,7 +235,7 @@ transistor cells instead of digital gates, for the equivalence runs.
 | Bench | Kind | What it runs | Figures | CPU a run (CI run of 716619e) | Time-out |
 |---|---|---|---|---|---|
 | tune | command (`benches/tune_bench.py`) | a burst from PD release with the RTL logic in d_cosim and the phase gating as digital gates, its twelve applied codes checked against the comparator's results, then a reference front end held at each of 3 codes around the final code (widened two codes at a time while the largest swing lies on an edge), started from the burst's slow nodes averaged over four carrier periods, each code held until its swing is steady and for 12 us at most; burst and window at a Newton voltage tolerance of 10 uV on KLU; then the model part: block decks at the corner (reader loop and coil, bank at every code, front end under a 4.0 and a 3.6 V drive, comparator alone), and the model with the search RTL in Icarus, one burst at the bench's offset and the fine sweep of 0 to 12 pF at plus and minus the offset bound | best_code, code_error_lsb, done_cycles, swing_error_pct, supply_drift_mv, model_code_diff_lsb, model_swing_diff_pct, model_sweep_code_error_lsb, the model's parameters with their sources, and the strobe, READY and close times and held values of each decision | 6.1 to 9.0 min | 40 min |
-| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic and digital phase gates for the front end's current, then the logic alone as the kit's transistor cells for the logic's, with the carrier for one search pair, whose extra charge over the pair before it is spread over the burst; both stop at DONE and must reach it on the same CLK edge | active_current_ua, logic_carrier_ua | 18.8 min | 40 min |
+| power | command (`benches/power_bench.py`) | the macro over a burst with the RTL logic and digital phase gates for the front end's current, then the logic alone as the kit's transistor cells for the logic's, with the carrier for one search pair, whose extra charge over the pair before it is spread over the burst; both stop at DONE and must reach it on the same CLK edge | active_current_ua, logic_carrier_ua | 18.8 min | 45 min |
 | sleep | command (`benches/power_bench.py sleep`) | as power, in power-down with CLK running and the field on | powerdown_current_ua | 4.4 min | 15 min |
 | startup | command (`benches/startup_bench.py`) | the startup deck with digital phase gates: PD release with the field on, the bias cell's own supply metered, the code and warm-up held for 40 us | settle_us, bias_settle_us, held_end_drift_mv | 3.9 to 6.3 min | 20 min |
 | offset | deck | tank, rectifier, bias, detector and comparator, driven through the phase cells as digital gates (delays at tt, output cells as transistors), on a clock of 27.1875 carrier periods; a first run through nine decisions, whose last eight meet the carrier at every eighth of a period, then a search over the field step between the A and B samples of the second decision, each run picked from the last runs' readings, ending on the grid of a nine-run bisection; the flip at each other phase from the held differences of the first run; one mismatch sample a run, 2 ns maximum step | offset_tank_mv, offset_detector_mv, offset_tank_edge1_mv to offset_tank_edge7_mv, held_phase_spread_mv, held_gain, divider_gain, search_runs | 1.1 to 3.2 min a sample | 10 min |
