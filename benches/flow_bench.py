@@ -55,14 +55,19 @@ def parse_variables(text, names):
     return found
 
 
+def timed(value, what, corner):
+    """A worst slack, which must come from a timed path."""
+    if not math.isfinite(value) or abs(value) >= NO_PATH_NS:
+        raise BenchError(f"{corner}: {what} = {value}, so no path was timed")
+    return value
+
+
 def clock_slack(word, what, corner):
     try:
         value = float(word)
     except ValueError:
         raise BenchError(f"{corner}: unreadable {what} = {word}") from None
-    if not math.isfinite(value) or abs(value) >= NO_PATH_NS:
-        raise BenchError(f"{corner}: {what} = {word}, so no path was timed")
-    return value
+    return timed(value, what, corner)
 
 
 def parse_clocks(text, corner):
@@ -106,8 +111,7 @@ def parse_sta(text, corner):
     if not math.isclose(values["time_unit_s"], 1e-9, rel_tol=1e-6):
         raise BenchError(f"{corner}: the timer's time unit is {values['time_unit_s']} s, not 1 ns")
     for name in ("setup_slack_ns", "hold_slack_ns"):
-        if not math.isfinite(values[name]) or abs(values[name]) >= NO_PATH_NS:
-            raise BenchError(f"{corner}: {name} = {values[name]}, so no path was timed")
+        timed(values[name], name, corner)
     unclocked = values["unclocked_registers"]
     if not unclocked.is_integer() or unclocked < 0:
         raise BenchError(f"{corner}: unreadable unclocked_registers = {unclocked}")
