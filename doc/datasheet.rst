@@ -90,7 +90,8 @@ final code, bit 0 from the last RESULT, is written and DONE rises. At
 power-up the bias cell's power-on reset loads code 32.
 
 The slicer follows tanks from 1.2 V to 4.4 V of peak at every corner (the
-lowest and highest that we simulated). With no carrier edge at all P stays
+lowest and highest that we simulated, in scratch runs of the slicer alone
+during its design). With no carrier edge at all P stays
 in reset, both samples hold zero and each decision is the comparator's tie;
 the search still ends after its twelve cycles.
 
